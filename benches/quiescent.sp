@@ -1,0 +1,27 @@
+LimitPump quiescent current, no RF
+.include ../cells/lp_harvester.spice
+
+* antenna port through the board network, source at rest
+RSP ANT_P lpr 39.2
+RSN ANT_N lnr 39.2
+LP lpr 0 5u
+LN lnr 0 5u
+
+VS src 0 pwl(0 0 5u 1.0)
+RS src rail 100
+VSENSE rail VOUT 0
+XIP ANT_P ANT_N VOUT FLAG 0 0 VOUT 0 0 0 0 lp_harvester
+XINV FLAG 0 0 rail rail FLAGB sky130_fd_sc_hd__inv_1
+CINV FLAGB 0 5f
+.options itl1=1000
+
+.control
+set num_threads=1
+tran 10n 60u 0 50n
+meas tran iavg avg i(VSENSE) from=40u to=60u
+meas tran vflag avg v(FLAG) from=40u to=60u
+let iq_ua = iavg*1e6
+echo "iq_ua = $&iq_ua"
+echo "flag_at_1v0_v = $&vflag"
+.endc
+.end

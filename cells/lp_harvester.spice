@@ -1,0 +1,10 @@
+* lp_harvester: LimitPump top level
+.subckt lp_harvester ANT_P ANT_N VOUT FLAG TRIM0 TRIM1 TRIM2 TUNE0 TUNE1 TUNE2 GND
+Xvbn ANT_P ANT_N RF_P RF_N TUNE0 TUNE1 TUNE2 GND lp_vbn
+Xrect RF_P RF_N VOUT GND lp_rectifier
+Xstore VOUT GND lp_storage
+Xlim VOUT RF_P RF_N GND lp_limiter
+Xbias VOUT VREF NBIAS GND lp_bias
+Xdiv VOUT VDIV TRIM0 TRIM1 TRIM2 GND lp_divider
+Xcomp VOUT VDIV VREF NBIAS FLAG GND lp_comparator
+.ends lp_harvester

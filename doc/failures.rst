@@ -1,0 +1,128 @@
+Design failures
+===============
+
+Each failure we met, with its cause and the fix. Figures are from schematic runs.
+
+Rectifier
+---------
+
+Aux diode from the stage output
+   With each auxiliary PMOS diode-connected from the stage output down to the main PMOS
+   gate, the gate node has only a pull-up. In a precharged run its DC level stays where the
+   operating point left it, close to the output, and the main PMOS never turns on: the
+   rectifier alone gave 0.57 V from a 0.8 V differential drive at tt. We turned the diode
+   round, from the gate node down to the stage input. It now clamps the top of the gate
+   swing a diode above the stage input, which sets the gate's DC level without a bias
+   current (1.23 V from the same drive).
+
+Tank capacitance off centre
+   With 50 units of fixed boost capacitance the best TUNE code was 5 at tt and 7, the end
+   of the range, at ff_hot. We raised the fixed part to 55 units, so tt now picks code 3.
+
+Device stress at full power
+   At 0 dBm into 1 MOhm the pump can't take the excess: each pump capacitor would have to
+   move 2.5 V a half cycle to pass 0.3 mA. The tank rings up instead, and the first run
+   showed 3.3 V across the boost capacitor and 2.37 V between a stage-1 PMOS gate and its
+   drain, against the 1.98 V limit. Two tries failed. Shunts from ANT_P and ANT_N to GND,
+   gated from the limiter, conducted on every negative half cycle and took the tt output
+   at -12 dBm from 1.39 V to 1.25 V. An AC-coupled PMOS across the antenna, biased at VOUT,
+   settled over tens of microseconds through its bias resistors and drifted in the measured
+   window. The fix is an NMOS shunt across RF_P and RF_N on the limiter's gate, with the
+   rectifier inputs returned to v1 instead of GND, so the shunt's channel never goes below
+   ground and stays off at -12 dBm.
+
+Limiter
+-------
+
+Pull-down too small
+   res_high_po is about 1 kOhm per um at 0.35 um width, so a 100 um strip is only
+   100 kOhm. The stack current set the onset and the clamp never reached 0.2 mA by 1.9 V.
+   We use 4 MOhm in eight 500 um strips.
+
+Long NMOS as the pull-down
+   It conducts more when cold, and the onsets spread to 1.32, 1.57 and 1.76 V at ff_hot, tt
+   and ss_cold. A res_high_po pull-down replaced it.
+
+Stack body at GND
+   The body effect cut the gate's tracking of VOUT to 0.65 to 0.7. Each stack device now
+   has its body at its source, in its own p-well in deep n-well.
+
+Missing model bins
+   nfet_01v8 has no bin above L = 20 um or above 1000 um of total width, and at W = 0.42,
+   L = 20 the ss model fails its parameter check. The clamp is 800 um and the stack
+   devices are 4 um long.
+
+Bias
+----
+
+Mirror too large
+   A 40/40 PMOS mirror put about 12 pF on its gate and the bias had not settled 25 us after
+   the ramp. It is now 8/8 with a cascode on M2.
+
+Slow settling at K = 3
+   The loop's time constant was 4 us and start-up took 16.5 us at ss_cold. K = 9 with
+   6 MOhm fixed it.
+
+Start-up injected into VREF
+   It pushed VREF to 0.9 V, and a weaker injector never started the loop at ff_hot. The
+   start-up now pulls the mirror gate down and is a latch.
+
+Start-up release on a leak
+   PMOS leakage at ff_hot lifted the release node with VOUT on a 100 us ramp, so the
+   start-up never engaged and the loop self-started late, 67 us. The release device is now
+   gated by the latch.
+
+Long inverter PMOS in the start-up
+   An L = 4 inverter released the latch at 0.3 V, before the loop could run, and the
+   100 us ramp at ff_hot read 90.8 us. It is back at L = 1.
+
+Power-good detector
+-------------------
+
+Flag up during the ramp
+   On a slow ramp the bias starts near 0.56 V and VREF then needs 10 us or more to settle.
+   VDIV tracks VOUT at once, so it sits just above the lagging VREF, and the flag rose at
+   0.56 V (flag over output 0.99 at every corner, against 0.25). We hold the flag low, and
+   the comparator's latch in its low state, until a small standard-threshold NMOS on VREF
+   outruns half the unit current, through 0.8 pF, which adds about 10 us. A first try with
+   an lvt replica of the reference NMOS loaded VREF with its gate area and slowed the bias
+   further, and a diode-stacked replica released at tt only after VREF had settled, and too
+   early at ff_hot.
+
+Flag coupled up at low rail
+   Below 0.3 V nothing pulls FLAG down hard, and the ramp coupled through the pull-up and
+   the load's gate to about 0.3 of VOUT. A 20 fF MIM on FLAG brings it under 0.2.
+
+Output stage switched before the latch
+   FLAG drifted while the first stage was still soft. The pull-up is now three times the
+   A-side diode against an 11 nA sink.
+
+Width ratios shifted the threshold
+   Different finger widths moved the devices' thresholds and the hysteresis. The loads are
+   equal 0.5 um fingers with ratios by finger count.
+
+Leakage at ff_hot
+   At L = 0.5 to 1 the PMOS devices leaked 36 nA, and the comparator drew 80 nA. The PMOS
+   are 2.5 um long.
+
+Benches
+-------
+
+Searches at the corner temperature
+   ``reset`` reloads the netlist's ``.temp``, so at ss_cold the TUNE and TRIM searches ran
+   at 0 C. The harvest post script's temperature check caught it. The decks now set the
+   temperature after every reset.
+
+Operating points that needed gmin stepping
+   The precharged operating point at 0.9 V sits at the power-good trip, and the first guess
+   of the comparator's latch and of the TUNE bank's switch nodes sent Newton astray at
+   several rail values. The precharge pass now starts from 1.0 V (1.4 V at full power), and
+   the measured run takes its node hints from the end of the precharge pass.
+
+Trim search with a fast ramp
+   Once the flag waited for VREF, a 21 us ramp in the harvest bench ended before the flag
+   rose. The harvest bench uses the pg_threshold bench's slow ramp.
+
+Trapezoidal integration in the start-up bench
+   It left tens of nA of error in the source current for 100 us after the start-up spike,
+   and a 1 us ramp at ss_cold read as never started. The bench uses gear.
