@@ -1,5 +1,4 @@
 LimitPump harvest bench
-.include ../cells/lp_harvester.spice
 
 .param pin_dbm=-12 rload=100e3
 .param fin=13.56meg lhalf=5u qind=30
@@ -10,36 +9,7 @@ LimitPump harvest bench
 .param tune0=0 tune1=0 tune2=0 trim0=0 trim1=0 trim2=1
 .param vamp={(rfmode==1)*vrun+(rfmode==2)*vsearch}
 
-* balanced 50 Ohm source, board inductor halves of Q 30
-VSP sp 0 sin(0 {vamp/2} {fin})
-VSN sn 0 sin(0 {-vamp/2} {fin})
-RSP sp lp 25
-RSN sn ln 25
-LP lp lpr {lhalf}
-LN ln lnr {lhalf}
-RLP lpr ANT_P {6.2831853*fin*lhalf/qind}
-RLN lnr ANT_N {6.2831853*fin*lhalf/qind}
-
-XIP ANT_P ANT_N VOUT FLAG TRIM0 TRIM1 TRIM2 TUNE0 TUNE1 TUNE2 0 lp_harvester
-
-* loads
-RL VOUT 0 {rload}
-XINV FLAG 0 0 VOUT VOUT FLAGB sky130_fd_sc_hd__inv_1
-CINV FLAGB 0 5f
-
-* static pins, tied to VOUT or GND
-RTU0 TUNE0 VOUT {1+(1-tune0)*1e12}
-RTD0 TUNE0 0 {1+tune0*1e12}
-RTU1 TUNE1 VOUT {1+(1-tune1)*1e12}
-RTD1 TUNE1 0 {1+tune1*1e12}
-RTU2 TUNE2 VOUT {1+(1-tune2)*1e12}
-RTD2 TUNE2 0 {1+tune2*1e12}
-RRU0 TRIM0 VOUT {1+(1-trim0)*1e12}
-RRD0 TRIM0 0 {1+trim0*1e12}
-RRU1 TRIM1 VOUT {1+(1-trim1)*1e12}
-RRD1 TRIM1 0 {1+trim1*1e12}
-RRU2 TRIM2 VOUT {1+(1-trim2)*1e12}
-RRD2 TRIM2 0 {1+trim2*1e12}
+.include board.sp
 
 * rail hold for the searches, open in the measured run
 VH hold 0 pwl(0 {vh0} 35u {vh1} 45u {vh1} 220u {vh2})

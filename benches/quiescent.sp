@@ -17,9 +17,10 @@ CINV FLAGB 0 5f
 
 .control
 set num_threads=1
-tran 10n 60u 0 50n
-meas tran iavg avg i(VSENSE) from=40u to=60u
-meas tran vflag avg v(FLAG) from=40u to=60u
+* the rectifier inputs settle to v1 through 1 MOhm on 50 pF, a 50 us time constant
+tran 100n 400u 0 200n
+meas tran iavg avg i(VSENSE) from=300u to=400u
+meas tran vflag avg v(FLAG) from=300u to=400u
 let iq_ua = iavg*1e6
 echo "iq_ua = $&iq_ua"
 echo "flag_at_1v0_v = $&vflag"

@@ -37,7 +37,36 @@ three-bit TRIM sets the power-good threshold. Both are static pins, tied to VOUT
 
 ## Results
 
-RESULTS
+Every figure below comes from `signoff run signoff/limitpump.toml` on the schematic (no
+block is drawn yet), at the locked corners: tt (27 C), ss_cold (ss, 0 C, high R and C) and
+ff_hot (ff, 70 C, low R and C). Harvest rows are at -12 dBm into 100 kOhm unless marked.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| vout_typical, vout_extracted (lowest VOUT, last 5 us) | at least 1.0 V | 1.361 V | 1.453 V | 1.193 V |
+| flag_asserted (FLAG over VOUT) | at least 0.9 | 0.991 | 0.992 | 0.988 |
+| settled_nominal (drift, last 5 us) | at most 5 mV | 0.88 mV | 1.07 mV | 0.02 mV |
+| vout_limited (highest VOUT, 0 dBm, 1 MOhm) | at most 1.8 V | 1.525 V | 1.664 V | 1.312 V |
+| device_stress (0 dBm, 1 MOhm) | at most 1.98 V | 1.963 V | 1.811 V | 1.820 V |
+| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.26 mV | 0.05 mV | 0.83 mV |
+| limiter_onset (1 uA) | at least 1.1 V | 1.367 V | 1.513 V | 1.170 V |
+| pg_rise, after trim | 0.80 to 0.95 V | 0.877 V | 0.871 V | 0.871 V |
+| pg_hysteresis, after trim | at least 40 mV | 83.9 mV | 85.6 mV | 51.5 mV |
+| flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.112 | 0.098 | 0.196 |
+| pg_sigma, code 100, 30 samples | at most 25 mV | 13.3 mV | | |
+| bias_startup | at most 20 us | 4.20 us | 5.09 us | 2.39 us |
+| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.283 uA | | |
+| efficiency_stretch (stretch) | at least 40 % | 29.8 % | | |
+| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.123 V | | |
+
+The verdict is `SIGNOFF OPEN`: every binding row that has a bench is met on the schematic,
+and what is not built yet stands in `signoff/pending` (the Python model with its
+vout_sigma and model_agreement rows, the drawn rectifier core, the planted faults and the
+datasheet). The efficiency stretch row is bounded by the limiter, which starts near 1.37 V at
+tt and so holds the output near 1.36 V.
+
+The TUNE search picked codes 3, 0 and 6 at tt, ss_cold and ff_hot, and the TRIM search
+picked 3, 0 and 5.
 
 ## Tools
 
@@ -56,3 +85,17 @@ make test       # pytest, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
+
+A whole `signoff run` took about 4 minutes on 8 cores here, most of it in the nine harvest
+runs (about 3 minutes each, one core each).
+
+## Layout of the project
+
+| Folder | Contents |
+| --- | --- |
+| `cells/` | one leaf block a file, and the top `lp_harvester.spice` |
+| `benches/` | ngspice decks, one a bench |
+| `limitpump/` | raw reader, measurements, the harvest post script, gm/ID plots |
+| `signoff/` | the configuration, the locked rows and `pending` |
+| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `doc/` | design review, failure notes, gm/ID curves |
