@@ -123,8 +123,10 @@ Second review
      - ``pg_threshold`` (flag_low_ramp)
    * - 4
      - A cold start from 0 V with every TUNE switch off may stall at low MIM
-     - Still open; listed in ``signoff/pending``
-     - none yet
+     - The case held at -15 dBm. ``benches/cold_start.sp``, run by hand for 150 us,
+       starts at -12 dBm at all three corners but stalls at 0.44 V (tt) and 0.13 V
+       (ff_hot) at -15 dBm. Still open, and listed in ``signoff/pending``
+     - ``cold_start`` by hand; not gated yet
    * - 5
      - Grounded-source trim switches give four settings, not eight
      - Each switch is across its own segment, the smallest lowest
