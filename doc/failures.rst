@@ -31,6 +31,12 @@ Device stress at full power
    rectifier inputs returned to v1 instead of GND, so the shunt's channel never goes below
    ground and stays off at -12 dBm.
 
+Cold start at -15 dBm
+   From 0 V every TUNE switch is off, so the tank starts at its highest frequency, and at
+   -15 dBm the pump settles in a low state instead: 0.44 V at tt and 0.13 V at ff_hot after
+   150 us (``benches/cold_start.sp``, run by hand), where a precharged run holds 1.12 V at
+   tt. -12 dBm starts at every corner. Not fixed yet; it stands in ``signoff/pending``.
+
 Limiter
 -------
 

@@ -1,7 +1,6 @@
 """Figures of a harvest run, from the raw file and log that benches/harvest.sp leaves."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -76,7 +75,7 @@ def figures(folder, corner_temp, pin_dbm=None):
     if precharge_error > PRECHARGE_LIMIT:
         raise RunError(f"precharge {precharge:.4f} V is {100 * precharge_error:.1f}% from the final {mean:.4f} V")
 
-    window_start = stop - measure.PERIOD_S * 27
+    window_start = stop - measure.PERIOD_S * measure.SETTLED_PERIODS
     open_voltage = waves["v(sp)"] - waves["v(sn)"]
     available = measure.source_available_power(time, open_voltage, window_start, stop)
     if pin_dbm is not None:

@@ -7,6 +7,8 @@ import numpy as np
 CARRIER_HZ = 13.56e6
 PERIOD_S = 1 / CARRIER_HZ
 SOURCE_OHM = 50.0
+# 27 periods, 1.991 us: whole periods, so the ripple averages out
+SETTLED_PERIODS = 27
 
 
 class MeasureError(Exception):
@@ -44,12 +46,12 @@ def window(time, values, start, stop):
     return np.asarray(values, dtype=float)[inside]
 
 
-def settled_mean(time, values, stop, periods=27):
+def settled_mean(time, values, stop, periods=SETTLED_PERIODS):
     """Mean over the last whole carrier periods before stop."""
     return window_mean(time, values, stop - periods * PERIOD_S, stop)
 
 
-def drift(time, values, stop, span=5e-6, periods=27):
+def drift(time, values, stop, span=5e-6, periods=SETTLED_PERIODS):
     """Mean over the last periods less the mean over as many periods from stop - span.
 
     A difference of two samples would read the ripple as drift, so both ends are means
