@@ -1,6 +1,9 @@
 * board fixture: balanced 50 Ohm source, inductor halves, loads and pin ties
 .include ../cells/lp_harvester.spice
 
+.param fin=13.56meg lhalf=5u qind=30
+.param vrun={sqrt(0.4*pow(10,pin_dbm/10))}
+
 * source and inductor halves of Q 30
 VSP sp 0 sin(0 {vamp/2} {fin})
 VSN sn 0 sin(0 {-vamp/2} {fin})

@@ -1,8 +1,6 @@
 LimitPump cold start from 0 V
 
 .param pin_dbm=-12 rload=100e3
-.param fin=13.56meg lhalf=5u qind=30
-.param vrun={sqrt(0.4*pow(10,pin_dbm/10))}
 .param tune0=0 tune1=0 tune2=0 trim0=1 trim1=1 trim2=0
 .param vamp={vrun}
 

@@ -1,8 +1,6 @@
 LimitPump harvest bench
 
 .param pin_dbm=-12 rload=100e3
-.param fin=13.56meg lhalf=5u qind=30
-.param vrun={sqrt(0.4*pow(10,pin_dbm/10))}
 .param vsearch={sqrt(0.4*pow(10,-1.2))}
 .param rfmode=0 rhold=10 vh0=0 vh1=0.7 vh2=1.05 icmode=0
 .param vguess={1.0+0.4*(pin_dbm>-6)}

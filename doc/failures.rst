@@ -129,6 +129,22 @@ Trim search with a fast ramp
    Once the flag waited for VREF, a 21 us ramp in the harvest bench ended before the flag
    rose. The harvest bench uses the pg_threshold bench's slow ramp.
 
+Interpolated output garbled the searches
+   With ``.options interp`` the harvest deck's TRIM ramps read VOUT at 0.63 V 10 us into a
+   ramp that had reached 0.2 V, and VREF at -2.1 V, so no threshold was found. The deck
+   now saves the solver's own points and resamples only the measured run with
+   ``linearize`` before writing it.
+
+Quiescent read before the inputs settled
+   The rectifier inputs return to v1 through 1 MOhm on about 50 pF, so 40 to 60 us after
+   the ramp the bench still read their charging current: 0.63 uA at tt. It now averages
+   over 300 to 400 us, which reads 0.28 uA.
+
+A dead bias with a live VREF in the comparator bench
+   Once the start-up hold released on VREF, the bench's no-bias case, with VREF still
+   forced to 0.6 V, read FLAG at 0.98 of VOUT. A dead bias gives no VREF either, so the case
+   now sets both to 0 and reads 1e-8.
+
 Trapezoidal integration in the start-up bench
    It left tens of nA of error in the source current for 100 us after the start-up spike,
    and a 1 us ramp at ss_cold read as never started. The bench uses gear.
