@@ -2,20 +2,28 @@ bias_start
 * ramp fixture: PWL source through a small series resistance
 Vs src 0 dc 0 pwl(0 0 5u 1.0)
 Rs src vout 100
-Xdut vout vref nbias 0 lp_bias
+* the multiplier's own current, through a sense source
+Vsense vout vbias 0
+Xdut vbias vref nbias 0 lp_bias
+
+* its loads in the IP: the comparator on VREF and NBIAS, the divider at code 100
+Xdiv vout vdiv 0 0 vout 0 lp_divider
+Xcomp vout vdiv vref nbias flag 0 lp_comparator
+Xinv flag 0 0 vout vout flagb sky130_fd_sc_hd__inv_1
+Cinv flagb 0 5f
 * gear: trapezoidal rings in the source current after the start-up spike
 .option method=gear
 .nodeset v(vref)=0.6 v(xdut.mirror)=0.55 v(xdut.cascode)=0.24 v(xdut.source)=0.11 v(xdut.run)=1.0 v(xdut.start)=0 v(nbias)=0.4
 
 .control
 set num_threads=1
-save vout i(vs) vref
+save vout i(vsense) vref
 
 * running state: VOUT held at 1.0 V, started from the nodeset
 alter @vs[pwl] = [ 0 1.0 1u 1.0 ]
 tran 50n 20u 0 100n
 let last = length(time) - 1
-let irun_na = -i(vs)[last]*1e9
+let irun_na = i(vsense)[last]*1e9
 let vref_v = v(vref)[last]
 set irun_keep = $&irun_na
 set vref_keep = $&vref_v
@@ -26,7 +34,7 @@ tran 20n 60u 0 50n
 let irun_na = $irun_keep
 let vref_v = $vref_keep
 let t = time
-let iv = -i(vs)*1e9
+let iv = i(vsense)*1e9
 let vv = v(vout)
 let n = length(t)
 let band = 0.1*irun_na

@@ -5,8 +5,11 @@
 .param vrun={sqrt(0.4*pow(10,pin_dbm/10))}
 
 * source and inductor halves of Q 30
-VSP sp 0 sin(0 {vamp/2} {fin})
-VSN sn 0 sin(0 {-vamp/2} {fin})
+* The amplitude steps once, by kstep at tstep over tedge; by default it never does.
+.param kstep=1 tstep=1 tedge=100n
+VENV env 0 pwl(0 1 {tstep} 1 {tstep+tedge} {kstep})
+BSP sp 0 V={vamp/2}*v(env)*sin(6.2831853*fin*time)
+BSN sn 0 V={-vamp/2}*v(env)*sin(6.2831853*fin*time)
 RSP sp lp 25
 RSN sn ln 25
 LP lp lpr {lhalf}
@@ -14,20 +17,14 @@ LN ln lnr {lhalf}
 RLP lpr ANT_P {6.2831853*fin*lhalf/qind}
 RLN lnr ANT_N {6.2831853*fin*lhalf/qind}
 
-XIP ANT_P ANT_N VOUT FLAG TRIM0 TRIM1 TRIM2 TUNE0 TUNE1 TUNE2 0 lp_harvester
+XIP ANT_P ANT_N VOUT FLAG TRIM0 TRIM1 TRIM2 0 lp_harvester tune0={tune0} tune1={tune1} tune2={tune2}
 
 * loads
 RL VOUT 0 {rload}
 XINV FLAG 0 0 VOUT VOUT FLAGB sky130_fd_sc_hd__inv_1
 CINV FLAGB 0 5f
 
-* static pins, tied to VOUT or GND
-RTU0 TUNE0 VOUT {1+(1-tune0)*1e12}
-RTD0 TUNE0 0 {1+tune0*1e12}
-RTU1 TUNE1 VOUT {1+(1-tune1)*1e12}
-RTD1 TUNE1 0 {1+tune1*1e12}
-RTU2 TUNE2 VOUT {1+(1-tune2)*1e12}
-RTD2 TUNE2 0 {1+tune2*1e12}
+* trim pins, tied to VOUT or GND; TUNE is a strap option of lp_vbn
 RRU0 TRIM0 VOUT {1+(1-trim0)*1e12}
 RRD0 TRIM0 0 {1+trim0*1e12}
 RRU1 TRIM1 VOUT {1+(1-trim1)*1e12}

@@ -10,14 +10,14 @@ LN lnr 0 5u
 VS src 0 pwl(0 0 5u 1.0)
 RS src rail 100
 VSENSE rail VOUT 0
-XIP ANT_P ANT_N VOUT FLAG 0 0 VOUT 0 0 0 0 lp_harvester
+XIP ANT_P ANT_N VOUT FLAG 0 0 VOUT 0 lp_harvester
 XINV FLAG 0 0 rail rail FLAGB sky130_fd_sc_hd__inv_1
 CINV FLAGB 0 5f
 .options itl1=1000
 
 .control
 set num_threads=1
-* the rectifier inputs settle to v1 through 1 MOhm on 50 pF, a 50 us time constant
+* the rectifier inputs settle to v1 through 0.3 MOhm on 50 pF, a 15 us time constant
 tran 100n 400u 0 200n
 meas tran iavg avg i(VSENSE) from=300u to=400u
 meas tran vflag avg v(FLAG) from=300u to=400u

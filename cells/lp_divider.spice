@@ -1,19 +1,40 @@
 * lp_divider: trimmed res_high_po divider of VOUT
+* 8.33 MOhm at code 100, 120 nA at 1.0 V; VDIV/VOUT from 0.798 (code 000) to 0.645 (code 111)
 .subckt lp_divider VOUT VDIV TRIM0 TRIM1 TRIM2 GND
 
-* 100 kOhm for each 100 um of 0.35 um strip
-XRT VOUT VDIV GND sky130_fd_pr__res_high_po w=0.35 l=2600
-XRF VDIV n3 GND sky130_fd_pr__res_high_po w=0.35 l=4200
+* trim segments at the VOUT end
+* A set bit opens its switch and raises the threshold by one, two or four 26 mV steps.
+* Trim below the tap would give steps growing threefold from code 000 to 111.
+* each is 248, 496 or 991 kOhm plus one switch's 12 kOhm
+XT0 VOUT T1 GND sky130_fd_pr__res_high_po w=0.35 l=259.7
+XT1 T1 T2 GND sky130_fd_pr__res_high_po w=0.35 l=508.4
+XT2 T2 T3 GND sky130_fd_pr__res_high_po w=0.35 l=1005.8
 
-* trim segments, each shorted by its own switch
-* A set bit removes its segment and raises the threshold by about 25, 50 or 100 mV.
-XR2 n3 n2 GND sky130_fd_pr__res_high_po w=0.35 l=2000
-XR1 n2 n1 GND sky130_fd_pr__res_high_po w=0.35 l=1000
-XR0 n1 GND GND sky130_fd_pr__res_high_po w=0.35 l=500
-XS2 n3 TRIM2 n2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* switches: 15 kOhm at 1 V, a thirtieth of the smallest segment
-XS1 n2 TRIM1 n1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS0 n1 TRIM0 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trim switches, source on the upper node
+* Gate drive is all of VOUT. L 1 um: 3 nA off at ff and 70 C, a sixteenth of what
+* L 0.35 um leaks at the same on-resistance.
+* 11 kOhm at tt and 0.875 V, 22 kOhm at ss, 0 C and 0.8 V
+XS0 T1 TRIM0 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1 T2 TRIM1 T1 VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2 T3 TRIM2 T2 VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fixed part above the tap, 1.45 MOhm
+* n-well at VOUT
+XRT1 T3 T4 VOUT sky130_fd_pr__res_high_po w=0.35 l=725.8
+XRT2 T4 VDIV VOUT sky130_fd_pr__res_high_po w=0.35 l=725.8
+
+* below the tap, 5.86 MOhm
+* The upper 55 % lies in the same n-well at VOUT. Its poly-to-well charge feeds the string
+* as VOUT rises and cancels most of the lag that the grounded rest gives the tap.
+XRB1 VDIV B1 VOUT sky130_fd_pr__res_high_po w=0.35 l=807.3
+XRB2 B1 B2 VOUT sky130_fd_pr__res_high_po w=0.35 l=807.3
+XRB3 B2 B3 VOUT sky130_fd_pr__res_high_po w=0.35 l=807.3
+XRB4 B3 B4 VOUT sky130_fd_pr__res_high_po w=0.35 l=807.3
+* grounded part
+XRB5 B4 B5 GND sky130_fd_pr__res_high_po w=0.35 l=660.4
+XRB6 B5 B6 GND sky130_fd_pr__res_high_po w=0.35 l=660.4
+XRB7 B6 B7 GND sky130_fd_pr__res_high_po w=0.35 l=660.4
+XRB8 B7 GND GND sky130_fd_pr__res_high_po w=0.35 l=660.4
 
 * estimated wire load on the tap
 CWD VDIV GND 10f

@@ -1,6 +1,6 @@
 * lp_harvester: LimitPump top level
-.subckt lp_harvester ANT_P ANT_N VOUT FLAG TRIM0 TRIM1 TRIM2 TUNE0 TUNE1 TUNE2 GND
-Xvbn ANT_P ANT_N RF_P RF_N TUNE0 TUNE1 TUNE2 GND lp_vbn
+.subckt lp_harvester ANT_P ANT_N VOUT FLAG TRIM0 TRIM1 TRIM2 GND tune0=0 tune1=0 tune2=0
+Xvbn ANT_P ANT_N RF_P RF_N GND lp_vbn tune0={tune0} tune1={tune1} tune2={tune2}
 Xrect RF_P RF_N VOUT GND lp_rectifier
 Xstore VOUT GND lp_storage
 Xlim VOUT RF_P RF_N GND lp_limiter

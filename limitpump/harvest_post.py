@@ -13,6 +13,11 @@ PRECHARGE_LIMIT = 0.10
 # at or above this input power the clamp binds, and the crest is the output's worst side
 LIMITING_DBM = -6.0
 SETTLED_SPAN_S = 5e-6
+PRECHARGE_PASSES = 1
+# pump gate nodes, stage tap and limiter gate: their period means settle with the output
+INTERNAL_NETS = ("xip.xrect.v1", "xip.xrect.ga1", "xip.xrect.gb1", "xip.xrect.ga2", "xip.xrect.gb2", "xip.xlim.g")
+# the rectifier inputs' DC level, printed apart: it settles through the DC return on C_D
+INPUT_NETS = ("xip.rf_p", "xip.rf_n")
 
 
 class RunError(Exception):
@@ -32,45 +37,72 @@ def trace_value(lines, *keys):
     return float(found[0][len(keys)])
 
 
-def check_log(log, lines):
+def run_temperatures(lines, kinds):
+    return [float(words[3]) for words in lines if words[0] in kinds and len(words) > 3 and words[2] == "temp"]
+
+
+def check_log(log, lines, corner_temp):
     faults = measure.log_faults(log)
     if faults:
         raise RunError(f"the log shows {faults[0]!r}")
-    temperatures = [float(words[3]) for words in lines if words[0] in ("trim", "tune") and words[2] == "temp"]
-    if len(temperatures) != 16:
-        raise RunError(f"{len(temperatures)} search runs traced, 16 expected")
-    wrong = [value for value in temperatures if abs(value - SEARCH_TEMP_C) > 0.01]
-    if wrong:
-        raise RunError(f"a search ran at {wrong[0]} C, not {SEARCH_TEMP_C} C")
+    for kinds, count, temp, what in ((("trim", "tune"), 16, SEARCH_TEMP_C, "a search"),
+                                     (("pre",), PRECHARGE_PASSES, corner_temp, "a precharge pass")):
+        temperatures = run_temperatures(lines, kinds)
+        if len(temperatures) != count:
+            raise RunError(f"{len(temperatures)} {' and '.join(kinds)} runs traced, {count} expected")
+        wrong = [value for value in temperatures if abs(value - temp) > 0.01]
+        if wrong:
+            raise RunError(f"{what} ran at {wrong[0]} C, not {temp} C")
 
 
-def figures(folder, corner_temp, pin_dbm=None):
-    """{figure name: value} of one harvest run folder."""
+def ip_stress(folder, waves, start, stop):
+    """Largest voltage across any kit device of the IP instance xip in [start, stop]."""
+    folder = Path(folder)
+    cells = netlist.subcircuits((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text())
+    nets, model = netlist.top_instance((folder / "run.sp").read_text(), "xip")
+    ports = cells[model][0]
+    devices = netlist.kit_devices(cells, model, "xip", dict(zip(ports, nets)))
+    time = waves["time"]
+    run = (time >= start) & (time <= stop)
+    nodes = {name[2:-1]: values[run] for name, values in waves.items() if name.startswith("v(")}
+    nodes["0"] = np.zeros(run.sum())
+    return measure.stress(devices, nodes)
+
+
+def read_run(folder, corner_temp, raw_name):
+    """Trace lines, waveforms and the measured window of a checked run folder."""
     folder = Path(folder)
     log_path = folder / "run.log"
     if not log_path.is_file():
         raise RunError(f"{log_path}: missing")
     log = log_path.read_text(errors="replace")
     lines = traces(log)
-    check_log(log, lines)
+    check_log(log, lines, corner_temp)
 
     start = trace_value(lines, "measured", "start")
     stop = trace_value(lines, "measured", "stop")
-    load_ohm = trace_value(lines, "measured", "load")
-    waves = raw.read(folder / "harvest.raw")
+    waves = raw.read(folder / raw_name)
     time = waves["time"]
     if time[-1] < stop * (1 - 1e-9):
         raise RunError(f"the raw file ends at {time[-1]:.6g} s, the run asked for {stop:.6g} s")
-
     measured_temp = measure.window_mean(time, waves["v(tc)"], start, stop)
     if abs(measured_temp - corner_temp) > 0.01:
         raise RunError(f"the measured run was at {measured_temp:.2f} C, the corner is at {corner_temp} C")
+    return lines, waves, start, stop
+
+
+def figures(folder, corner_temp, pin_dbm=None):
+    """{figure name: value} of one harvest run folder."""
+    folder = Path(folder)
+    lines, waves, start, stop = read_run(folder, corner_temp, "harvest.raw")
+    load_ohm = trace_value(lines, "measured", "load")
+    time = waves["time"]
 
     vout = waves["v(vout)"]
     settled_start = stop - SETTLED_SPAN_S
     mean = measure.settled_mean(time, vout, stop)
     late = measure.window(time, vout, settled_start, stop)
-    precharge = measure.settled_mean(time, vout, start)
+    precharge = float(np.interp(start, time, vout))
     precharge_error = abs(precharge - mean) / mean
     if precharge_error > PRECHARGE_LIMIT:
         raise RunError(f"precharge {precharge:.4f} V is {100 * precharge_error:.1f}% from the final {mean:.4f} V")
@@ -84,18 +116,18 @@ def figures(folder, corner_temp, pin_dbm=None):
             raise RunError(f"the source gives {available:.4g} W available, {pin_dbm} dBm is {rated:.4g} W")
     limiting = pin_dbm is not None and pin_dbm >= LIMITING_DBM
 
+    def worst_drift(nets):
+        return measure.worst([(net, 1e3 * abs(measure.drift(time, waves[f"v({net})"], stop))) for net in nets], "max")
+
+    internal_net, internal_drift = worst_drift(INTERNAL_NETS)
+    _, input_drift = worst_drift(INPUT_NETS)
+
     flag = measure.window(time, waves["v(flag)"], settled_start, stop)
     balance = (measure.amplitude(time, waves["v(xip.rf_p)"], window_start, stop)
                / measure.amplitude(time, waves["v(xip.rf_n)"], window_start, stop))
 
-    cells = netlist.subcircuits((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text())
-    nets, model = netlist.top_instance((folder / "run.sp").read_text(), "xip")
-    ports = cells[model][0]
-    devices = netlist.kit_devices(cells, model, "xip", dict(zip(ports, nets)))
-    run = (time >= start) & (time <= stop)
-    nodes = {name[2:-1]: values[run] for name, values in waves.items() if name.startswith("v(")}
-    nodes["0"] = np.zeros(run.sum())
-    peak, device, pair = measure.stress(devices, nodes)
+    # stress of the settled state; the power-step bench prints it through a transient
+    peak, device, pair = ip_stress(folder, waves, settled_start, stop)
 
     return {
         "vout_v": late.max() if limiting else late.min(),
@@ -103,6 +135,9 @@ def figures(folder, corner_temp, pin_dbm=None):
         "ripple_mv": 1e3 * (late.max() - late.min()),
         "flag_ratio": float(np.min(flag / late)),
         "drift_mv": 1e3 * abs(measure.drift(time, vout, stop)),
+        "internal_drift_mv": internal_drift,
+        "internal_drift_net": internal_net,
+        "input_drift_mv": input_drift,
         "efficiency_pct": 100 * measure.efficiency(mean, load_ohm, available),
         "available_uw": 1e6 * available,
         "stress_v": peak,
@@ -115,7 +150,8 @@ def figures(folder, corner_temp, pin_dbm=None):
     }
 
 
-def main():
+def main(figures_of=figures):
+    """Print the figures of the run folder that signoff names, or fail."""
     folder = os.environ.get("SIGNOFF_DIR")
     temp = os.environ.get("SIGNOFF_TEMP")
     if not folder or temp is None:
@@ -123,13 +159,13 @@ def main():
         return 2
     pin = os.environ.get("SIGNOFF_PIN_DBM")
     try:
-        values = figures(folder, float(temp), float(pin) if pin else None)
+        values = figures_of(folder, float(temp), float(pin) if pin else None)
     except (RunError, raw.RawError, measure.MeasureError, netlist.NetlistError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
     for name, value in values.items():
         if isinstance(value, str):
-            print(f"worst stress pair: {value}")
+            print(f"{name.replace('_', ' ')}: {value}")
         else:
             print(f"{name} = {value:.6g}")
     return 0

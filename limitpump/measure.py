@@ -62,6 +62,26 @@ def drift(time, values, stop, span=5e-6, periods=SETTLED_PERIODS):
     return last - first
 
 
+def period_means(time, values, start, stop):
+    """(centre times, means) of the whole carrier periods from start to stop."""
+    count = int(np.floor((stop - start) / PERIOD_S + 1e-9))
+    if count < 1:
+        raise MeasureError(f"no whole carrier period from {start:.4g} to {stop:.4g} s")
+    edges = start + PERIOD_S * np.arange(count + 1)
+    means = np.array([window_mean(time, values, left, right) for left, right in zip(edges[:-1], edges[1:])])
+    return 0.5 * (edges[:-1] + edges[1:]), means
+
+
+def settle_time(centres, means, final, band):
+    """Time from the first centre to the end of the last period mean outside final +- band; 0 if none."""
+    outside = np.flatnonzero(np.abs(np.asarray(means) - final) > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    period = centres[1] - centres[0] if len(centres) > 1 else PERIOD_S
+    return float(centres[last] + period / 2 - centres[0] + period / 2)
+
+
 def available_power(pin_dbm):
     """Available power in W of a source rated in dBm."""
     return 1e-3 * 10 ** (pin_dbm / 10)

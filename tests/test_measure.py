@@ -99,3 +99,36 @@ def test_log_faults():
     assert len(measure.log_faults("Note: Starting dynamic gmin stepping\n")) == 1
     assert len(measure.log_faults("Warning: source stepping failed\n")) == 1
     assert len(measure.log_faults("tran simulation(s) aborted\n")) == 1
+
+
+def carrier_settling(tau, start=1.0, final=1.5):
+    """An exponential approach from start to final, with carrier ripple on top."""
+    time = np.arange(0, 40e-6, 1e-9)
+    values = final + (start - final) * np.exp(-time / tau) + 0.02 * np.sin(2 * np.pi * measure.CARRIER_HZ * time)
+    return time, values
+
+
+def test_period_means_remove_the_ripple():
+    time, values = carrier_settling(1e-3)
+    centres, means = measure.period_means(time, values, 10e-6, 12e-6)
+    assert len(centres) == 27
+    assert np.allclose(means, 1.0 + 0.5 * centres / 1e-3, atol=2e-4)
+
+
+def test_settle_time_of_an_exponential():
+    tau = 4e-6
+    time, values = carrier_settling(tau)
+    centres, means = measure.period_means(time, values, 0.0, 38e-6)
+    settle = measure.settle_time(centres, means, 1.5, 5e-3)
+    # 0.5 V to 5 mV: tau ln 100
+    assert settle == pytest.approx(tau * np.log(100), abs=2 * measure.PERIOD_S)
+    assert measure.settle_time(centres, means, 1.5, 1.0) == 0.0
+
+
+def test_settle_time_sees_a_late_excursion():
+    centres = np.arange(10) * measure.PERIOD_S
+    means = np.full(10, 1.5)
+    means[7] = 1.51
+    assert measure.settle_time(centres, means, 1.5, 5e-3) == pytest.approx(8 * measure.PERIOD_S)
+    means[::-1][7] = 1.49
+    assert measure.settle_time(centres, means, 1.5, 5e-3) == pytest.approx(8 * measure.PERIOD_S)

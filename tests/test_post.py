@@ -19,7 +19,8 @@ def write_raw(path, table):
 def run_folder(tmp_path, stop):
     log = (CASES / "harvest_log_clean.txt").read_text()
     log += "".join(f"trace {search} {code} temp 27 x 1\n" for search in ("trim", "tune") for code in range(8))
-    log += "trace code trim 4\ntrace code tune 3\ntrace measured load 100000\ntrace measured start 12e-6\ntrace measured stop 52e-6\n"
+    log += "trace pre 1 temp 27 level 1.3\n"
+    log += "trace code trim 4\ntrace code tune 3\ntrace measured load 100000\ntrace measured start 0\ntrace measured stop 40e-6\n"
     (tmp_path / "run.log").write_text(log)
     time = np.linspace(0, stop, 2001)
     table = np.column_stack([time, 1.3 + 0 * time, 27 + 0 * time, 0 * time, 0 * time])
@@ -35,16 +36,30 @@ def test_short_raw_file_fails(tmp_path):
 
 
 def test_wrong_search_temperature_fails(tmp_path):
-    folder = run_folder(tmp_path, 52e-6)
+    folder = run_folder(tmp_path, 40e-6)
     text = (folder / "run.log").read_text().replace("trace tune 5 temp 27", "trace tune 5 temp 0")
     (folder / "run.log").write_text(text)
     with pytest.raises(harvest_post.RunError, match="search ran at 0"):
         harvest_post.figures(folder, 27.0)
 
 
+def test_precharge_pass_at_search_temperature_fails(tmp_path):
+    folder = run_folder(tmp_path, 40e-6)
+    with pytest.raises(harvest_post.RunError, match="precharge pass ran at 27"):
+        harvest_post.figures(folder, 70.0)
+
+
+def test_missing_precharge_pass_fails(tmp_path):
+    folder = run_folder(tmp_path, 40e-6)
+    text = (folder / "run.log").read_text().replace("trace pre 1 temp 27 level 1.3\n", "")
+    (folder / "run.log").write_text(text)
+    with pytest.raises(harvest_post.RunError, match="0 pre runs traced"):
+        harvest_post.figures(folder, 27.0)
+
+
 @pytest.mark.parametrize("case", ["harvest_log_gmin.txt", "harvest_log_abort.txt"])
 def test_stepped_or_aborted_log_fails(tmp_path, case):
-    folder = run_folder(tmp_path, 52e-6)
+    folder = run_folder(tmp_path, 40e-6)
     (folder / "run.log").write_text((CASES / case).read_text() + (folder / "run.log").read_text())
     with pytest.raises(harvest_post.RunError, match="the log shows"):
         harvest_post.figures(folder, 27.0)
@@ -56,6 +71,8 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_wrong_corner_temperature_fails(tmp_path):
-    folder = run_folder(tmp_path, 52e-6)
+    folder = run_folder(tmp_path, 40e-6)
+    text = (folder / "run.log").read_text().replace("pre 1 temp 27", "pre 1 temp 70")
+    (folder / "run.log").write_text(text)
     with pytest.raises(harvest_post.RunError, match="corner is at 70"):
         harvest_post.figures(folder, 70.0)
