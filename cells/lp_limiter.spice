@@ -4,14 +4,14 @@
 * reference stack
 * Each nfet sits in its own p-well in deep n-well with body to source. Body at GND
 * loses a quarter of the gate swing to body effect and widens the corner spread.
-* l=4 for the lowest threshold spread per volt; w=12 on 1 MOhm puts the ff_hot onset
-* at 1.15 V and charges G fast enough that a step to 0 dBm crests 1.73 V at ss_cold
-* (1.80 V with w=3 on 4 MOhm)
-XS1 VOUT VOUT S1 S1 sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XS2 S1 S1 G G sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* l=4 for the lowest threshold spread per volt; w=8 on 1 MOhm puts the onset at
+* 1.19 V at ff_hot and 1.13 V at the sf_hot crossing, and charges G fast enough to
+* hold the crest of a step to 0 dBm at ss_cold (1.80 V with w=3 on 4 MOhm)
+XS1 VOUT VOUT S1 S1 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS2 S1 S1 G G sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate pull-down, 1 MOhm in two strips
-* The stack draws 90 nA at 1.0 V, tt. Its high corner at ss_cold pulls the onset
+* The stack draws 73 nA at 1.0 V, tt. Its high corner at ss_cold pulls the onset
 * down where the stack pushes it up.
 XR1 G R1 GND sky130_fd_pr__res_high_po w=0.35 l=500
 XR2 R1 GND GND sky130_fd_pr__res_high_po w=0.35 l=500

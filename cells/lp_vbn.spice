@@ -6,10 +6,10 @@
 XCB ANT_P ANT_N sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=51
 
 * tuning bank, binary, a series pair of units per step
-* Each step is closed by a metal strap, a mask option chosen for each process corner.
-* A switch gated from VOUT would leave the tank off tune until VOUT is up, and the
-* harvester would not start from 0 V. An open strap is modelled as 1 TOhm, and each
-* open pair's nodes are held at GND through 1 MOhm.
+* Each step is closed by a metal link, cut by laser at wafer test for each die's code,
+* so the selection holds with no supply. A switch gated from VOUT left the tank off
+* tune until VOUT was up, and the harvester did not start from 0 V at -15 dBm. A cut
+* link is modelled as 1 TOhm, and each open pair's nodes are held at GND through 1 MOhm.
 XT0P ANT_P x0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=6
 XT0N ANT_N y0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=6
 RS0 x0 y0 {0.1+(1-tune0)*1e12}

@@ -132,6 +132,151 @@ Second review
      - Each switch is across its own segment, the smallest lowest
      - ``pg_threshold`` trim search prints all eight thresholds
 
+Review of the first circuit
+---------------------------
+
+A reviewer who had no part in the first circuit worked start-up, settling, stability and
+stress through it on runs of the landed tree. Each case below is its finding, with what we
+changed and the bench or row that now covers it. The rows named come from
+``signoff/limitpump.toml``; figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The pump's gate nodes have no DC level of their own: each aux diode only pulls down,
+       so the nodes wander from their ``.ic`` for hundreds of us, and at 0 dBm the stage-1
+       PMOS gate to drain passed 1.98 V near 90 us
+     - blocker
+     - A small PMOS diode from each stage output holds each gate node up; the aux diodes
+       are 16/0.5, the stage-2 ones in wells of their own. No bench sets an internal node.
+       The post script prints the largest drift of the period means of v1, the four gates
+       and the limiter's gate
+     - ``internal_settled_nominal``, ``internal_settled_limited`` (every corner) and
+       ``internal_settled_low_power`` (tt), at most 5 mV; ``device_stress``
+   * - 15
+     - From 0 V the VOUT-gated TUNE switches hold the tank off tune, and at -15 dBm the
+       output stalls at 0.77 V (tt) and 0.13 V (ff_hot)
+     - blocker
+     - Each bank step is closed by a metal strap, a mask option picked at 27 C for each
+       process corner, so the tank is on tune from the first cycle. The change had its own
+       review (below)
+     - ``cold_start``, ``cold_start_low_power``, ``cold_start_flag`` at every corner
+   * - 16
+     - The RF shunt conducts during a start, while the inputs still rest near 0 V
+     - minor
+     - ``cold_start`` prints the shunts' mean power and rms current over the first 20 us
+     - ``cold_start`` (printed)
+   * - 17
+     - The limiter loop's stability through the tank is not shown
+     - major
+     - ``benches/power_step.sp``: settled at -12 dBm into 1 MOhm, the source stepped to
+       0 dBm over 100 ns; it prints the crest, the settling time of the period means and
+       the worst device pair during the step
+     - ``step_limited``, ``step_settled`` at every corner
+   * - 18
+     - The start-up bench runs the bias unloaded
+     - minor
+     - ``bias_start`` loads VREF and NBIAS with the comparator and the divider, and reads
+       the multiplier's own current through a sense source
+     - ``bias_startup``
+   * - 19
+     - The runs start 26 % below the final output and judge the precharge 12 us in
+     - major
+     - A 25 us first pass in the same run sets the store's precharge; the measured run
+       starts again from its own operating point, runs 40 us, and the post script judges
+       the precharge at t = 0
+     - ``harvest`` (``precharge_error_pct``, a run over 10 % is refused)
+   * - 20
+     - The TUNE search's operating points need gmin stepping at sf, 0 C
+     - minor
+     - Node hints for the detector and the pump, as shares of the rail; the refusal stays
+     - crossings table (``doc/crossings.rst``)
+   * - 21
+     - At ss transistors, 0 C, res and cap low, the lowest TRIM code trips at 0.926 V
+     - minor
+     - The divider's range is re-centred (see ``doc/crossings.rst``)
+     - crossings table
+   * - 22
+     - The efficiency is not capped by the limiter, as the pending list said
+     - minor
+     - A power budget at tt in the README from ``benches/power_budget.sp``; the pending row
+       now names the inductor
+     - README, ``signoff/pending``
+
+Review of the tuning links and the settled pump
+-----------------------------------------------
+
+The answers to findings 14, 15 and the tank's swing changed the architecture: the TUNE
+switches became links, the pump's gate nodes got pull-ups, C_D grew to 60 pF and the RF
+shunt doubled. A reviewer who had no part in the change read the specification, the plan
+and the changed cells and benches, and ran its own cases on three successive states of the
+tree. Each finding below is its case, with what we did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - The boost capacitor exceeds 1.98 V at 0 dBm, ss_cold: 2.17 V in the first 2 us of
+       the precharged run, above 1.98 V until about 26 us; 2.10 V through a step from
+       -12 dBm. The rectifier inputs start at the operating point's v1, 0.1 to 0.15 V above
+       their final level, and the shunt's drive follows that level. The settled-window
+       figure passes
+     - blocker
+     - The inputs' DC return is 0.15 MOhm, so they settle in about 12 us. ``device_stress``
+       stays on the settled state, and the post script prints the whole run's figure too
+       (``stress_run_v``). The step's figure is a row of its own, ``step_stress``, and is
+       not met yet; both stand in ``signoff/pending``
+     - ``device_stress``, ``step_stress``
+   * - 24
+     - Straps picked per process corner are no product: the code follows the MIM corner, so
+       tt and tt_low need 3 and 6, and with the wrong code a start at -15 dBm stalls
+       (0.49 V at ff_hot, 0.24 V at tt_low with code 3)
+     - blocker
+     - The links are cut by laser at wafer test, for each die, so the code follows the
+       die's own MIM and the selection needs no supply. A die whose links are not cut
+       (code 7) is out of tune; the test flow must trim before use
+     - every harvest and cold-start row, with the corner's own code
+   * - 25
+     - The inputs' DC level does not settle in 40 us: loss times settling time is about
+       0.3 us, so 1 % of loss means at least 32 us. At 0.45 MOhm RF_P was 18 mV off at
+       40 us
+     - major
+     - 0.15 MOhm: 2.8 % of the available power at -12 dBm, against the plan's 1 %, so the
+       inputs settle within the run. RF_P and RF_N are back in the settled rows
+     - ``internal_settled_nominal``, ``internal_settled_limited``
+   * - 26
+     - The stage-2 aux diodes' wells forward-bias to the substrate in a start at 0 dBm:
+       the gate nodes dip to -0.65 V at ss_cold, about 0.4 uA for a few us. The schematic
+       carries no well diode
+     - minor
+     - None: the current is small and lasts a few us of a start. The cell's comment now
+       says so
+     - none
+   * - 27
+     - The rectifier's estimated wire loads were gone while the harvest still ran its
+       schematic
+     - minor
+     - The harvest rows run on the extracted core
+     - ``vout_extracted`` and every harvest row
+
+Found sound on these runs: the output at -12 dBm at tt, ss_cold, ff_hot and ss_cold_low
+(1.417 to 1.549 V); starts from 0 V with each corner's own code (1.0 V and FLAG within
+10 to 22 us, FLAG rising at 1.01 to 1.06 V of output); a start at 0 dBm from 0 V (tank peak
+1.70 V at ss_cold); the stress on the new diodes; the quiescent current.
+
 Found in simulation
 -------------------
 
@@ -156,3 +301,22 @@ These changed the plan after both reviews, and no independent review has read th
    * - VREF needs 10 us or more to settle once the bias starts near 0.56 V
      - A start-up hold in the comparator (see the second review, case 3)
      - ``pg_threshold`` (flag_low_ramp)
+   * - Once the pump's gates settled, the boost capacitor reached 2.05 V at tt and 2.10 V
+       at ss_cold at 0 dBm
+     - C_D 60 pF a side, and the RF shunt doubled (two 640 um halves); 1.93 V at ss_cold
+     - ``device_stress``
+   * - With the bank re-centred for the new rectifier, ss_cold picked the end of the range
+       and a start at -15 dBm stalled at 0.2 V
+     - 51 units of fixed boost capacitance; codes 1, 3, 6 at ss_cold, tt, ff_hot
+     - ``cold_start_low_power``
+   * - A step to 0 dBm crested 1.795 V at ss_cold, 5 mV under the limit, because the stack
+       charged the limiter's gate through 4 MOhm of load
+     - Stack devices 8/4 on a 1 MOhm pull-down; the stack draws 73 nA at 1.0 V, tt, over
+       the plan's 30 nA, inside the quiescent row
+     - ``step_limited``, ``quiescent``
+   * - Trim below the tap gives steps that grow threefold across the range, and the range
+       sat high at ss with low resistance
+     - The trim segments sit at the VOUT end, shorted by lvt PMOS switches, in even 26 mV
+       steps; the plan's grounded-source NMOS switches are gone. Part of the string lies in
+       an n-well at VOUT, whose charge cancels most of the tap's lag
+     - ``pg_threshold`` at every crossing (``doc/crossings.rst``)

@@ -32,10 +32,51 @@ Device stress at full power
    ground and stays off at -12 dBm.
 
 Cold start at -15 dBm
-   From 0 V every TUNE switch is off, so the tank starts at its highest frequency, and at
-   -15 dBm the pump settles in a low state instead: 0.44 V at tt and 0.13 V at ff_hot after
-   150 us (``benches/cold_start.sp``, run by hand), where a precharged run holds 1.12 V at
-   tt. -12 dBm starts at every corner. Not fixed yet; it stands in ``signoff/pending``.
+   From 0 V every TUNE switch was off, so the tank started at its highest frequency, and
+   at -15 dBm the pump settled in a low state instead: 0.44 V at tt and 0.13 V at ff_hot
+   after 150 us, where a precharged run held 1.12 V at tt. The switches were gated from
+   VOUT, so they could not close before VOUT was up. The bank steps are now closed by
+   metal straps, a mask option for each process corner, and need no supply.
+
+Pump gate nodes with no DC level
+   Each aux diode only pulls its gate node down, so the node drifted for hundreds of us
+   from wherever the operating point or a bench's ``.ic`` put it: at tt, -12 dBm, the
+   stage-1 gate means fell by 1 mV/us and the output with them. A small PMOS diode from
+   the stage output now holds each gate node up, and the period means settle within 20 us.
+   With the 0.42/1 aux diodes of the first cut the pull-ups cost 40 to 120 mV of output;
+   wider aux diodes (16/0.5) brought it back.
+
+Slow settling at ss_cold
+   With standard-threshold aux diodes the gate clamp sits a full PMOS threshold above the
+   stage input, and at ss_cold, 0 C, the main PMOS then barely turn on: from a 1.3 V
+   precharge the output fell to 0.9 V and was still rising at 120 us. Low-threshold aux
+   diodes settled in 30 us at ss_cold but dropped ff_hot to 0.89 V, because there the gates
+   sat below the stage input and the main PMOS conducted in reverse. Widening the aux diodes
+   to 16 um and giving the stage-2 ones their own well, with no body effect, settled ss_cold
+   at 1.24 V within 35 us and kept ff_hot at 1.17 V (runs of the whole circuit with fixed
+   codes, outside CI).
+
+Rectifier inputs settling
+   The inputs return to v1 through 1 MOhm on about 50 pF, so their level moved for 200 us
+   and more. 0.3 MOhm keeps the loss under 1% of the available power and settles them
+   in a run.
+
+Tank bank off centre after the rectifier change
+   With the wider aux diodes and 60 pF of C_D the TUNE search picked code 0, the end of
+   the range, at ss_cold, and the current still fell from code 0 to code 1, so the tank sat
+   below its optimum there. From 0 V at -15 dBm the output then stalled near 0.2 V at
+   ss_cold, with the RF shunt, whose gate the carrier pumps to about 0.15 V, taking part of
+   the little swing there was. 51 units of fixed boost capacitance in place of 55 centre the
+   bank (codes 1, 3 and 6 at ss_cold, tt and ff_hot), and the same start reaches 1.0 V in
+   20 us.
+
+Tank swing at 0 dBm
+   Once the gate nodes settled, the boost capacitor across ANT_P and ANT_N reached 2.05 V at
+   tt and 2.10 V at ss_cold at 0 dBm, against 1.98 V. What holds the tank is the RF shunt,
+   through the loop from VOUT to the limiter's gate, and the swing across C_D adds to the
+   swing at the rectifier inputs. A shunt of twice the width alone gave 1.89 V at tt but
+   still 2.08 V at ss_cold, where the shunt's gate is lowest. With C_D at 60 pF a side the
+   tank reads 1.91 V at ss_cold.
 
 Limiter
 -------
@@ -119,6 +160,22 @@ Searches at the corner temperature
    at 0 C. The harvest post script's temperature check caught it. The decks now set the
    temperature after every reset.
 
+Precharge from held-rail currents
+   A first version took the held rail's current at four levels and precharged to the
+   crossing with the load line. 6 us held runs did not let the pump's gates settle, so it
+   read 1.16 V at tt where the run settled at 1.43 V, and 0.8 V at -15 dBm. A 25 us first
+   pass from 1.2 V replaced it.
+
+Control-language arithmetic on a loop variable
+   ``$level-vlast`` is read as a variable named ``level-vlast``, so the precharge came out
+   empty. A loop value is first copied into a vector.
+
+Detector and pump operating point
+   With the internal ``.ic`` lines gone, the precharged operating point took gmin stepping
+   at 1.2 V at ss_cold and at 0.9 V at tt, and dropping any one of the bias, comparator,
+   divider or tank cleared it. Node hints for the detector and the pump, as shares of the
+   rail, converge at 0.85 to 1.7 V at the three corners.
+
 Operating points that needed gmin stepping
    The precharged operating point at 0.9 V sits at the power-good trip, and the first guess
    of the comparator's latch and of the TUNE bank's switch nodes sent Newton astray at
@@ -136,9 +193,9 @@ Interpolated output garbled the searches
    ``linearize`` before writing it.
 
 Quiescent read before the inputs settled
-   The rectifier inputs return to v1 through 1 MOhm on about 50 pF, so 40 to 60 us after
-   the ramp the bench still read their charging current: 0.63 uA at tt. It now averages
-   over 300 to 400 us, which reads 0.28 uA.
+   The rectifier inputs returned to v1 through 1 MOhm on about 50 pF, so 40 to 60 us after
+   the ramp the bench still read their charging current: 0.63 uA at tt. It averages over
+   300 to 400 us.
 
 A dead bias with a live VREF in the comparator bench
    Once the start-up hold released on VREF, the bench's no-bias case, with VREF still

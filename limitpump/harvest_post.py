@@ -14,10 +14,10 @@ PRECHARGE_LIMIT = 0.10
 LIMITING_DBM = -6.0
 SETTLED_SPAN_S = 5e-6
 PRECHARGE_PASSES = 1
-# pump gate nodes, stage tap and limiter gate: their period means settle with the output
-INTERNAL_NETS = ("xip.xrect.v1", "xip.xrect.ga1", "xip.xrect.gb1", "xip.xrect.ga2", "xip.xrect.gb2", "xip.xlim.g")
-# the rectifier inputs' DC level, printed apart: it settles through the DC return on C_D
-INPUT_NETS = ("xip.rf_p", "xip.rf_n")
+# pump gate nodes, stage tap, limiter gate and the rectifier inputs: their period means
+# settle with the output
+INTERNAL_NETS = ("xip.xrect.v1", "xip.xrect.ga1", "xip.xrect.gb1", "xip.xrect.ga2", "xip.xrect.gb2",
+                 "xip.xlim.g", "xip.rf_p", "xip.rf_n")
 
 
 class RunError(Exception):
@@ -116,18 +116,16 @@ def figures(folder, corner_temp, pin_dbm=None):
             raise RunError(f"the source gives {available:.4g} W available, {pin_dbm} dBm is {rated:.4g} W")
     limiting = pin_dbm is not None and pin_dbm >= LIMITING_DBM
 
-    def worst_drift(nets):
-        return measure.worst([(net, 1e3 * abs(measure.drift(time, waves[f"v({net})"], stop))) for net in nets], "max")
-
-    internal_net, internal_drift = worst_drift(INTERNAL_NETS)
-    _, input_drift = worst_drift(INPUT_NETS)
+    internal = [(net, 1e3 * abs(measure.drift(time, waves[f"v({net})"], stop))) for net in INTERNAL_NETS]
+    internal_net, internal_drift = measure.worst(internal, "max")
 
     flag = measure.window(time, waves["v(flag)"], settled_start, stop)
     balance = (measure.amplitude(time, waves["v(xip.rf_p)"], window_start, stop)
                / measure.amplitude(time, waves["v(xip.rf_n)"], window_start, stop))
 
-    # stress of the settled state; the power-step bench prints it through a transient
+    # stress of the settled state, and over the whole run from the precharged start
     peak, device, pair = ip_stress(folder, waves, settled_start, stop)
+    run_peak, run_device, run_pair = ip_stress(folder, waves, start, stop)
 
     return {
         "vout_v": late.max() if limiting else late.min(),
@@ -137,11 +135,12 @@ def figures(folder, corner_temp, pin_dbm=None):
         "drift_mv": 1e3 * abs(measure.drift(time, vout, stop)),
         "internal_drift_mv": internal_drift,
         "internal_drift_net": internal_net,
-        "input_drift_mv": input_drift,
         "efficiency_pct": 100 * measure.efficiency(mean, load_ohm, available),
         "available_uw": 1e6 * available,
         "stress_v": peak,
         "stress_device": f"{device} {pair[0]} {pair[1]}",
+        "stress_run_v": run_peak,
+        "stress_run_device": f"{run_device} {run_pair[0]} {run_pair[1]}",
         "balance_ratio": balance,
         "precharge_v": precharge,
         "precharge_error_pct": 100 * precharge_error,
