@@ -3,7 +3,6 @@ LimitPump power budget at -12 dBm into 100 kOhm
 .param pin_dbm=-12 rload=100e3
 .param icmode=0 vpre=1.2
 .param tune0=0 tune1=0 tune2=0 trim0=0 trim1=0 trim2=1
-.param rdc=450e3 rbank=1e6
 
 .include board.sp
 .include search.sp
@@ -37,8 +36,9 @@ let from = 38.009e-6
 let rind = 6.2831853*13.56e6*5e-6/30
 let pind = ((v(lpr)-v(ant_p))^2 + (v(lnr)-v(ant_n))^2)/rind
 let pin = v(ant_p)*(v(lpr)-v(ant_p))/rind + v(ant_n)*(v(lnr)-v(ant_n))/rind
+* the bank's and the returns' resistors at their drawn values, 1 MOhm and 0.15 MOhm
 let pbank = (v(xip.xvbn.x0)^2 + v(xip.xvbn.y0)^2 + v(xip.xvbn.x1)^2 + v(xip.xvbn.y1)^2 + v(xip.xvbn.x2)^2 + v(xip.xvbn.y2)^2)/1e6
-let pret = ((v(xip.rf_p)-v(xip.xrect.v1))^2 + (v(xip.rf_n)-v(xip.xrect.v1))^2)/450e3
+let pret = ((v(xip.rf_p)-v(xip.xrect.v1))^2 + (v(xip.rf_n)-v(xip.xrect.v1))^2)/150e3
 let pshunt = (@m.xip.xlim.xsh.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xip.xlim.xsh2.msky130_fd_pr__nfet_01v8_lvt[id])*(v(xip.rf_p)-v(xip.rf_n))
 let pclamp = @m.xip.xlim.xm1.msky130_fd_pr__nfet_01v8[id]*v(vout)
 let pload = v(vout)^2/loadohm

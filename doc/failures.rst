@@ -78,6 +78,23 @@ Tank swing at 0 dBm
    still 2.08 V at ss_cold, where the shunt's gate is lowest. With C_D at 60 pF a side the
    tank reads 1.91 V at ss_cold.
 
+Rectifier layout
+----------------
+
+Gate nodes coupled to the wrong phase
+   In the first routing of the core, ga ran under the a plates, the ga and gb buses ran side
+   by side, and the full-width bottom-plate tabs passed under the RF_P and RF_N buses. The
+   extracted core's output fell from 1.28 to 1.17 V at tt on its block bench. The gate
+   lines now run under plates of their own phase, the buses are fed through 1 um necks,
+   and the RF buses lie between the array and the bottom-plate buses.
+
+Short block runs read high at ss_cold
+   At a 0.85 V drive the core's gate nodes settled with a time constant near 140 us at
+   ss_cold, so an 80 us run read 1.215 V against 1.11 to 1.13 V settled, and the block bench
+   had to run 1 ms (20 minutes a corner). At 1.0 V of drive, the level the whole circuit
+   reaches at -12 dBm, and with the 0.15 MOhm input returns, the core settles within 100 us
+   and the bench runs 150 us.
+
 Limiter
 -------
 

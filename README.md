@@ -4,26 +4,28 @@ LimitPump is a 13.56 MHz RF-to-DC harvester IP in SKY130 for a battery-less indu
 sensor. It turns -12 dBm at a 50 Ohm antenna port into at least 1.0 V on 100 kOhm, keeps its
 rail under 1.8 V at full power with a shunt limiter, and raises a power-good flag that
 releases the sensor load. The IP has no supply of its own: every block runs from the rail
-it makes.
+it makes, and it starts from 0 V.
 
 A board inductor (two halves, one in each leg, Q of 30) and an on-chip capacitive network
 boost the antenna voltage. A two-stage modified cross-coupled charge pump rectifies it onto
-a 50 pF MIM store. A three-bit TUNE bank trims the tank against the MIM corner, and a
-three-bit TRIM sets the power-good threshold. Both are static pins, tied to VOUT or GND.
+a 50 pF MIM store. A three-step bank of MIM pairs trims the tank against the MIM corner;
+each step is closed by a metal strap, a mask option picked at 27 C for each process corner,
+so the tank is on tune from the first cycle of a start. A three-bit TRIM, three pins tied
+to VOUT or GND, sets the power-good threshold.
 
 ## Block diagram
 
 ```
-          board                 |  lp_harvester
-                                |
- 50 Ohm   -- L/2, Q 30 --> ANT_P -+-- lp_vbn --RF_P--> lp_rectifier ------+--> VOUT
- source                         |   C_B, TUNE bank   2 stages          |
- (balanced) -- L/2, Q 30 --> ANT_N -+-- C_D ------RF_N-->                    +-- lp_storage 50 pF
-                                |   TUNE[2:0]                          +-- lp_limiter (clamp,
-                                |                                      |   antenna swing clamp)
-                                |   VOUT -- lp_bias ---- VREF, NBIAS --+
-                                |   VOUT -- lp_divider -- VDIV --> lp_comparator --> FLAG
-                                |            TRIM[2:0]
+          board                   |  lp_harvester
+                                  |
+ 50 Ohm    -- L/2, Q 30 --> ANT_P -+-- lp_vbn --RF_P--> lp_rectifier ------+--> VOUT
+ source                           |   C_B, strapped   2 stages          |
+ (balanced) -- L/2, Q 30 --> ANT_N -+-- bank, C_D --RF_N-->                 +-- lp_storage 50 pF
+                                  |                                      +-- lp_limiter (clamp,
+                                  |                                      |   RF shunt)
+                                  |   VOUT -- lp_bias ---- VREF, NBIAS --+
+                                  |   VOUT -- lp_divider -- VDIV --> lp_comparator --> FLAG
+                                  |            TRIM[2:0]
 ```
 
 | Port | Kind | Function |
@@ -31,71 +33,111 @@ three-bit TRIM sets the power-good threshold. Both are static pins, tied to VOUT
 | ANT_P, ANT_N | RF in | Balanced antenna port, after the board inductor |
 | VOUT | supply out | Harvested rail |
 | FLAG | digital out | High (at VOUT) once VOUT passes the rising threshold |
-| TRIM0..2 | static in | Power-good threshold trim; code 100 is untrimmed |
-| TUNE0..2 | static in | Tank trim; each set bit adds MIM to the tank |
+| TRIM0..2 | static in | Power-good threshold trim, tied to VOUT or GND; code 100 is untrimmed |
 | GND | ground | Substrate and return |
+
+| Strap option | Process corner at which the bench picks it |
+| --- | --- |
+| tune code 1 (step 0 closed) | ss |
+| tune code 3 (steps 0 and 1 closed) | tt |
+| tune code 6 (steps 1 and 2 closed) | ff |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/limitpump.toml` on the schematic (no
-block is drawn yet), at the locked corners: tt (27 C), ss_cold (ss, 0 C, high R and C) and
-ff_hot (ff, 70 C, low R and C). Harvest rows are at -12 dBm into 100 kOhm unless marked.
+Every figure below comes from `signoff run signoff/limitpump.toml` with the drawn rectifier
+core extracted (Magic, capacitance only) in every bench that holds it, and the other blocks
+as schematics, at the locked corners: tt (27 C), ss_cold (ss, 0 C, high R and C) and
+ff_hot (ff, 70 C, low R and C). Harvest rows are at -12 dBm into 100 kOhm unless marked;
+each bench finds its own TUNE and TRIM codes at 27 C.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| vout_typical, vout_extracted (lowest VOUT, last 5 us) | at least 1.0 V | 1.361 V | 1.453 V | 1.193 V |
-| flag_asserted (FLAG over VOUT) | at least 0.9 | 0.991 | 0.992 | 0.988 |
-| settled_nominal (drift, last 5 us) | at most 5 mV | 0.88 mV | 1.07 mV | 0.02 mV |
-| vout_limited (highest VOUT, 0 dBm, 1 MOhm) | at most 1.8 V | 1.525 V | 1.664 V | 1.312 V |
-| device_stress (0 dBm, 1 MOhm) | at most 1.98 V | 1.963 V | 1.811 V | 1.820 V |
-| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.26 mV | 0.05 mV | 0.83 mV |
-| limiter_onset (1 uA) | at least 1.1 V | 1.367 V | 1.513 V | 1.170 V |
-| pg_rise, after trim | 0.80 to 0.95 V | 0.877 V | 0.871 V | 0.871 V |
-| pg_hysteresis, after trim | at least 40 mV | 83.9 mV | 85.6 mV | 51.5 mV |
-| flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.112 | 0.098 | 0.196 |
-| pg_sigma, code 100, 30 samples | at most 25 mV | 13.3 mV | | |
-| bias_startup | at most 20 us | 4.20 us | 5.09 us | 2.39 us |
-| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.283 uA | | |
-| efficiency_stretch (stretch) | at least 40 % | 29.8 % | | |
-| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.123 V | | |
+| vout_typical, vout_extracted (lowest output, last 5 us) | at least 1.0 V | 1.438 V | 1.551 V | 1.262 V |
+| flag_asserted (FLAG over VOUT) | at least 0.9 | 0.993 | 0.994 | 0.990 |
+| settled_nominal (drift, last 5 us) | at most 5 mV | 0.06 mV | 0.27 mV | 0.03 mV |
+| vout_limited (highest output, 0 dBm, 1 MOhm) | at most 1.8 V | 1.540 V | 1.690 V | 1.350 V |
+| device_stress (0 dBm, 1 MOhm, settled) | at most 1.98 V | 1.726 V | 1.854 V | 1.550 V |
+| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.17 mV | 0.42 mV | 0.04 mV |
+| limiter_onset (1 uA) | at least 1.1 V | 1.375 V | 1.515 V | 1.187 V |
+| pg_rise, after trim | 0.80 to 0.95 V | 0.880 V | 0.872 V | 0.852 V |
+| pg_hysteresis, after trim | at least 40 mV | 81.6 mV | 82.2 mV | 49.0 mV |
+| flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.112 | 0.099 | 0.194 |
+| pg_sigma, code 100, 30 samples | at most 25 mV | 11.9 mV | | |
+| bias_startup | at most 20 us | 4.65 us | 6.49 us | 1.44 us |
+| cold_start (0 V to 1.0 V, -12 dBm) | at most 100 us | 4.98 us | 4.57 us | 7.74 us |
+| cold_start_low_power (0 V to FLAG, -15 dBm) | at most 100 us | 18.1 us | 22.2 us | 17.6 us |
+| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 1.001 / 1.363 V | 0.994 / 1.499 V | 0.999 / 1.179 V |
+| step_limited (crest, -12 to 0 dBm, 1 MOhm) | at most 1.8 V | 1.601 V | 1.763 V | 1.388 V |
+| step_settled | at most 40 us | 0.44 us | 5.83 us | 0.52 us |
+| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.338 uA | | |
+| efficiency_stretch (stretch) | at least 40 % | 33.0 % | | |
+| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.133 V | | |
 
-The verdict is `SIGNOFF OPEN`: every binding row that has a bench is met on the schematic,
-and what is not built yet stands in `signoff/pending` (the Python model with its
-vout_sigma and model_agreement rows, the drawn rectifier core, the planted faults and the
-datasheet). The efficiency stretch row is bounded by the limiter, which starts near 1.37 V at
-tt and so holds the output near 1.36 V.
+The project's own rows, from the same run: step_stress (largest device voltage through the
+step, at most 1.98 V) reads 1.855, 2.044 and 1.627 V and is not met at ss_cold; the largest
+drift of the pump's inner period means (v1, the gates, the limiter's gate, the rectifier
+inputs) is at most 2.8 mV at -12 dBm, 3.4 mV at 0 dBm and 2.0 mV at -15 dBm (tt), against
+5 mV.
 
-The TUNE search picked codes 3, 0 and 6 at tt, ss_cold and ff_hot, and the TRIM search
-picked 3, 0 and 5.
+The verdict is `SIGNOFF OPEN`: what is not met or not built stands in `signoff/pending`
+(the Python model with its vout_sigma and model_agreement rows, the second circuit fault,
+the step's stress, the datasheet and sweeps). The planted circuit fault, a limiter stack
+device wired with its gate on VOUT, fails limiter_onset at every corner.
+
+The drawn core, `signoff run signoff/lp_rectifier.toml`, is `SIGNOFF PASS`: DRC clean in
+Magic and KLayout, LVS matched in netgen, 1,778 fF of extracted wiring, 241.75 x 140.38 um
+(33,937 um2). Its own row, the core alone driven at 1.0 V peak differential through C_D
+into 100 kOhm and the store, reads 1.507, 1.599 and 1.323 V extracted at tt, ss_cold and
+ff_hot (at least 1.2 V). The planted layout fault, MIM units on different plates drawn at
+the same-plate spacing, fails DRC.
+
+The extraction costs the whole harvester almost nothing at -12 dBm:
+
+| Output at -12 dBm, 100 kOhm | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| schematic core (`signoff sim signoff/limitpump.toml harvest`, before the layout key) | 1.437 V | 1.550 V | 1.262 V |
+| extracted core (`signoff run signoff/limitpump.toml`) | 1.438 V | 1.551 V | 1.262 V |
+
+A 250 us run of the harvest bench (`make long`, schematic core) reads the same output as the
+40 us run within 1 mV at -12 dBm and 3 mV at 0 dBm at every corner, and a settled stress at
+0 dBm that is lower by at most 26 mV (1.838 V at ss_cold), so the 40 us run is settled.
+
+BUDGET
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages
-in `requirements.txt`, GNU make, and `signoff`, the sign-off command installed on this
-machine. `signoff run` simulates every bench of `signoff/limitpump.toml` at its corners and
-holds each figure to the specification's locked rows. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`, which lists each row and part that is not met or not built yet.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout
+(for the drawn core's DRC, LVS and extraction), Python 3 with the packages in
+`requirements.txt` (gdstk draws the core), GNU make, and `signoff`, the sign-off command
+installed on this machine. `signoff run` simulates every bench of a configuration at its
+corners and holds each figure to the specification's locked rows; for the drawn core it also
+runs DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
+which lists each row and part that is not met or not built yet.
 
 ## Use
 
 ```
+make layout     # draws build/gds/lp_rectifier.gds and doc/lp_rectifier_layout.png
 make harvest    # the whole circuit at tt, -12 dBm into 100 kOhm
-make test       # pytest, then signoff run on every configuration in signoff/
+make test       # pytest, the layout, then signoff run on every configuration in signoff/
+make crossings  # block benches at the crossing corners, outside CI
+make budget     # where the power goes at tt
 ```
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
-A whole `signoff run` took about 4 minutes on 8 cores here, most of it in the nine harvest
-runs (about 3 minutes each, one core each).
+CITIME
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one leaf block a file, and the top `lp_harvester.spice` |
-| `benches/` | ngspice decks, one a bench |
-| `limitpump/` | raw reader, measurements, the harvest post script, gm/ID plots |
-| `signoff/` | the configuration, the locked rows and `pending` |
-| `tests/` | pytest, with own inputs in `tests/cases/` |
-| `doc/` | design review, failure notes, gm/ID curves |
+| `benches/` | ngspice decks, one a bench, the board fixture and the search fragments |
+| `layout/` | the gdstk script of the rectifier core |
+| `limitpump/` | raw reader, measurements, the post scripts, gm/ID plots |
+| `signoff/` | the configurations, the locked rows and `pending` |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review, failure notes, crossings, gm/ID curves, layout plot |
