@@ -102,7 +102,26 @@ A 250 us run of the harvest bench (`make long`, schematic core) reads the same o
 40 us run within 1 mV at -12 dBm and 3 mV at 0 dBm at every corner, and a settled stress at
 0 dBm that is lower by at most 26 mV (1.838 V at ss_cold), so the 40 us run is settled.
 
-BUDGET
+## Power budget
+
+`make budget` (`benches/power_budget.sp`, tt, -12 dBm into 100 kOhm, extracted core) splits
+the available power of the 50 Ohm source. The resistors' shares use their drawn values;
+the pump's and the detector's share is what remains of the power into the IP.
+
+| Where | uW | Share of available |
+| --- | --- | --- |
+| available at the source | 63.10 | 100 % |
+| reflected at the antenna port | 3.06 | 4.8 % |
+| inductor halves, Q of 30 | 22.26 | 35.3 % |
+| tank bank's bias resistors | 0.29 | 0.5 % |
+| rectifier inputs' DC returns | 1.79 | 2.8 % |
+| RF shunt | 0.00 | 0.0 % |
+| clamp, at 1.443 V | 6.40 | 10.1 % |
+| pump and detector | 8.47 | 13.4 % |
+| load, 100 kOhm | 20.83 | 33.0 % |
+
+The board inductor takes the largest share. The clamp, whose onset is 1.375 V at tt,
+takes a tenth, and the load keeps a third.
 
 ## Tools
 
@@ -127,7 +146,7 @@ make budget     # where the power goes at tt
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
-CITIME
+CITIME_LINE
 
 ## Layout of the project
 
