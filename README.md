@@ -9,9 +9,9 @@ it makes, and it starts from 0 V.
 A board inductor (two halves, one in each leg, Q of 30) and an on-chip capacitive network
 boost the antenna voltage. A two-stage modified cross-coupled charge pump rectifies it onto
 a 50 pF MIM store. A three-step bank of MIM pairs trims the tank against the MIM corner;
-each step is closed by a metal strap, a mask option picked at 27 C for each process corner,
-so the tank is on tune from the first cycle of a start. A three-bit TRIM, three pins tied
-to VOUT or GND, sets the power-good threshold.
+each step is closed by a metal link that is cut by laser at wafer test for the die's code,
+so the selection needs no supply and the tank is on tune from the first cycle of a start.
+A three-bit TRIM, three pins tied to VOUT or GND, sets the power-good threshold.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ to VOUT or GND, sets the power-good threshold.
           board                   |  lp_harvester
                                   |
  50 Ohm    -- L/2, Q 30 --> ANT_P -+-- lp_vbn --RF_P--> lp_rectifier ------+--> VOUT
- source                           |   C_B, strapped   2 stages          |
+ source                           |   C_B, linked     2 stages          |
  (balanced) -- L/2, Q 30 --> ANT_N -+-- bank, C_D --RF_N-->                 +-- lp_storage 50 pF
                                   |                                      +-- lp_limiter (clamp,
                                   |                                      |   RF shunt)
@@ -36,11 +36,14 @@ to VOUT or GND, sets the power-good threshold.
 | TRIM0..2 | static in | Power-good threshold trim, tied to VOUT or GND; code 100 is untrimmed |
 | GND | ground | Substrate and return |
 
-| Strap option | Process corner at which the bench picks it |
+| TUNE code (links left closed) | Picked by the harvest bench at 27 C for |
 | --- | --- |
-| tune code 1 (step 0 closed) | ss |
-| tune code 3 (steps 0 and 1 closed) | tt |
-| tune code 6 (steps 1 and 2 closed) | ff |
+| 1 (step 0) | ss_cold's process and passives |
+| 3 (steps 0 and 1) | tt |
+| 6 (steps 1 and 2) | ff_hot's process and passives |
+
+The code follows the die's MIM more than its transistors (7 at ss with low passives, 1 at ff
+with high passives), so wafer test picks it for each die.
 
 ## Results
 
