@@ -69,9 +69,8 @@ the current at 1.0 V.
      - 1.600
      - 87
 
-With the first stack (3/4 on 4 MOhm) the lowest onset was at sf_hot. The stack of 12/4 on
-1 MOhm, tried for the power step, put sf_hot at 1.095 V, under the row; the 8/4 stack in the
-cell keeps 32 mV above it.
+sf_hot has the lowest onset. A stack of 12/4 on 1 MOhm, tried for the power step, put it at
+1.095 V, under the row; the 8/4 stack in the cell keeps 32 mV above it.
 
 Bias start-up
 -------------
@@ -251,7 +250,8 @@ of the nominal row; it stands in ``signoff/pending``. The untrimmed sigma at tt
 Whole circuit
 -------------
 
-The harvest bench at -12 dBm into 100 kOhm, ``signoff sim crossings/limitpump.toml harvest
+The rectifier, the tank and the store have no bench shorter than the whole circuit at the
+crossings, so they are run there: the harvest bench at -12 dBm into 100 kOhm, ``signoff sim crossings/limitpump.toml harvest
 --corner C --at pin_dbm=-12 --at rload=100e3``, at the crossings that move the tank and the
 pump most, and at -15 dBm at ff_hot (``signoff sim signoff/limitpump.toml harvest --corner
 ff_hot``). The rectifier core is the schematic in the first two runs, made before the drawn
