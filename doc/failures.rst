@@ -46,20 +46,22 @@ Pump gate nodes with no DC level
    With the 0.42/1 aux diodes of the first cut the pull-ups cost 40 to 120 mV of output;
    wider aux diodes (16/0.5) brought it back.
 
-Slow settling at ss_cold
-   With standard-threshold aux diodes the gate clamp sits a full PMOS threshold above the
-   stage input, and at ss_cold, 0 C, the main PMOS then barely turn on: from a 1.3 V
-   precharge the output fell to 0.9 V and was still rising at 120 us. Low-threshold aux
-   diodes settled in 30 us at ss_cold but dropped ff_hot to 0.89 V, because there the gates
-   sat below the stage input and the main PMOS conducted in reverse. Widening the aux diodes
-   to 16 um and giving the stage-2 ones their own well, with no body effect, settled ss_cold
-   at 1.24 V within 35 us and kept ff_hot at 1.17 V (runs of the whole circuit with fixed
-   codes, outside CI).
+Aux diode strength
+   With 4/0.5 standard-threshold aux diodes the gate clamp sits a full PMOS threshold above
+   the stage input. Runs with ss transistors at 0 C fell from a 1.3 V precharge to 0.9 V and
+   were still rising at 120 us. Low-threshold aux diodes settled there in 30 us but dropped
+   the ff transistors at 70 C to 0.89 V, because the gates sat below the stage input and the
+   main PMOS conducted in reverse. We chose 16/0.5 aux diodes, the stage-2 ones in wells of
+   their own, tied to the gate node, so they have no body effect. The runs behind the choice
+   had the MIM at its typical value and fixed codes, so they compared the diodes, not the
+   corners; at the locked corners the output now settles at 1.437, 1.550 and 1.262 V (tt,
+   ss_cold, ff_hot, schematic core).
 
 Rectifier inputs settling
-   The inputs return to v1 through 1 MOhm on about 50 pF, so their level moved for 200 us
-   and more. 0.3 MOhm keeps the loss under 1% of the available power and settles them
-   in a run.
+   The inputs return to v1 through a resistor on about 77 pF, mostly C_D. At 1 MOhm their
+   level moved for 200 us and more; at 0.45 MOhm it was still 18 mV off at the end of a 40 us
+   run. Loss times settling time is fixed near 0.3 us at -12 dBm, so settling within the run
+   costs more than the plan's 1 %: 0.15 MOhm spends 2.8 % and settles in about 12 us.
 
 Tank bank off centre after the rectifier change
    With the wider aux diodes and 60 pF of C_D the TUNE search picked code 0, the end of
@@ -71,12 +73,13 @@ Tank bank off centre after the rectifier change
    20 us.
 
 Tank swing at 0 dBm
-   Once the gate nodes settled, the boost capacitor across ANT_P and ANT_N reached 2.05 V at
-   tt and 2.10 V at ss_cold at 0 dBm, against 1.98 V. What holds the tank is the RF shunt,
-   through the loop from VOUT to the limiter's gate, and the swing across C_D adds to the
-   swing at the rectifier inputs. A shunt of twice the width alone gave 1.89 V at tt but
-   still 2.08 V at ss_cold, where the shunt's gate is lowest. With C_D at 60 pF a side the
-   tank reads 1.91 V at ss_cold.
+   Once the gate nodes settled, the boost capacitor across ANT_P and ANT_N reached 2.05 V
+   at tt at 0 dBm, against 1.98 V (harvest bench, whole run). What holds the tank is the RF
+   shunt, through the loop from VOUT to the limiter's gate, and the swing across C_D adds
+   to the swing at the rectifier inputs. In runs with the MIM at its typical value, a shunt
+   of twice the width held tt but not ss transistors at 0 C, where the shunt's gate is
+   lowest; C_D of 60 pF a side closed the gap. The settled figure is now 1.85 V at ss_cold
+   (signoff run).
 
 Rectifier layout
 ----------------
