@@ -306,7 +306,7 @@ These changed the plan after both reviews, and no independent review has read th
      - ``pg_threshold`` (flag_low_ramp)
    * - Once the pump's gates settled, the boost capacitor reached 2.05 V at tt and 2.10 V
        at ss_cold at 0 dBm
-     - C_D 60 pF a side, and the RF shunt doubled (two 640 um halves); 1.93 V at ss_cold
+     - C_D 60 pF a side, and the RF shunt doubled (two 640 um halves); 1.85 V at ss_cold
      - ``device_stress``
    * - With the bank re-centred for the new rectifier, ss_cold picked the end of the range
        and a start at -15 dBm stalled at 0.2 V

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""lp_rectifier layout: the two charge-pump stages of cells/lp_rectifier.spice, drawn flat.
-
-Writes build/gds/lp_rectifier.gds and doc/lp_rectifier_layout.png.
-
-Plan, per stage: one MIM array whose columns run D A B B A A B B A D (D a dummy, A the
-RF_P-topped units, B the RF_N-topped ones), so each capacitor pair shares one centroid.
-The pump rows sit below, the aux row on top. Bottom plates join on met2 buses below
-(a, b) and above (gb, ga) the array, top plates on met4 buses (RF_N below, RF_P above).
-The transistors hang below the array in one column: aux diodes and pull-ups, main PMOS,
-main NMOS, each group in its own guard ring. Stage 2's NMOS sit in deep n-well, and each
-of its aux diodes in a well of its own (the schematic ties those wells to the gate nodes).
-The two DC-return resistors lie between the arrays; three met2 rails run along the bottom.
-Layers: verticals on met3, horizontals on met2, devices on li and met1.
-"""
+"""lp_rectifier layout: the two pump stages of cells/lp_rectifier.spice, drawn flat with gdstk."""
 
 import os
 import re
@@ -250,6 +237,9 @@ def ring_pad(c, x0, x1, y0, y1, top=2):
 
 
 # ------------------------------------------------------------------ the MIM array
+# Each stage has one array whose columns run D A B B A A B B A D (D a dummy, A the RF_P-topped
+# units, B the RF_N-topped ones), so each capacitor pair shares one centroid. The pump rows
+# sit below and the aux row on top; bottom plates join on met2 buses, top plates on met4.
 
 
 COLUMNS = "DABBAABBAD"
