@@ -3,7 +3,7 @@ rectifier_core: lp_rectifier alone, driven through the divider capacitors
 * two 288-unit MIM capacitors as in lp_vbn, into 100 kOhm and the 50 pF store.
 * The drive gives about 1.0 V peak between RF_P and RF_N, the level the whole circuit
 * reaches at -12 dBm at tt.
-.param fin=13.56meg vant=1.05 rsrc=25 rload=100e3 vpre=1.3
+.param fin=13.56meg vant=1.05 rsrc=25 rload=100e3 vpre=1.45
 
 VSP sp 0 sin(0 {vant/2} {fin})
 VSN sn 0 sin(0 {-vant/2} {fin})
@@ -17,7 +17,8 @@ XDUT RF_P RF_N VOUT 0 lp_rectifier
 RL VOUT 0 {rload}
 XCS VOUT 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=243
 
-* store precharged near its final level; the inner nodes start from the operating point
+* store precharged within 10% of its settled level at every corner (1.32 to 1.60 V);
+* the inner nodes start from the operating point
 .ic v(VOUT)={vpre}
 
 .control
