@@ -149,10 +149,11 @@ make budget     # where the power goes at tt
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
-A clean-clone `.ci/run` with an empty HOME took 13 min 19 s on 8 cores here (74 CPU-minutes):
-about 10 minutes for `signoff/limitpump.toml`, most of it in the harvest, cold-start and
-power-step runs (one core each), and 3 minutes for the drawn core's DRC, LVS, extraction,
-block bench and layout fault. Of the records outside CI, each 250 us run of `make long`
+A clean-clone `.ci/run` with an empty HOME took 13 to 17 minutes on 8 cores here (three
+runs: 13 min 19 s, 14 min 43 s and 17 min 9 s, 74 to 95 CPU-minutes): about 10 to 13
+minutes for `signoff/limitpump.toml`, most of it in the harvest, cold-start and power-step
+runs (one core each), and 3 to 4 minutes for the drawn core's DRC, LVS, extraction, block
+bench and layout fault. Of the records outside CI, each 250 us run of `make long`
 took about 12 minutes on one core of a shared machine; the other targets were run in
 pieces and not timed as a whole.
 
