@@ -55,18 +55,22 @@ def check_log(log, lines, corner_temp):
             raise RunError(f"{what} ran at {wrong[0]} C, not {temp} C")
 
 
-def ip_stress(folder, waves, start, stop):
-    """Largest voltage across any kit device of the IP instance xip in [start, stop]."""
+def ip_stress(folder, waves, *windows):
+    """Largest voltage across any kit device of the IP instance xip, one (value, device, pair)
+    for each (start, stop) window; the netlist is read once."""
     folder = Path(folder)
     cells = netlist.subcircuits((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text())
     nets, model = netlist.top_instance((folder / "run.sp").read_text(), "xip")
     ports = cells[model][0]
     devices = netlist.kit_devices(cells, model, "xip", dict(zip(ports, nets)))
     time = waves["time"]
-    run = (time >= start) & (time <= stop)
-    nodes = {name[2:-1]: values[run] for name, values in waves.items() if name.startswith("v(")}
-    nodes["0"] = np.zeros(run.sum())
-    return measure.stress(devices, nodes)
+    results = []
+    for start, stop in windows:
+        run = (time >= start) & (time <= stop)
+        nodes = {name[2:-1]: values[run] for name, values in waves.items() if name.startswith("v(")}
+        nodes["0"] = np.zeros(run.sum())
+        results.append(measure.stress(devices, nodes))
+    return results
 
 
 def read_run(folder, corner_temp, raw_name):
@@ -124,8 +128,8 @@ def figures(folder, corner_temp, pin_dbm=None):
                / measure.amplitude(time, waves["v(xip.rf_n)"], window_start, stop))
 
     # stress of the settled state, and over the whole run from the precharged start
-    peak, device, pair = ip_stress(folder, waves, settled_start, stop)
-    run_peak, run_device, run_pair = ip_stress(folder, waves, start, stop)
+    (peak, device, pair), (run_peak, run_device, run_pair) = ip_stress(
+        folder, waves, (settled_start, stop), (start, stop))
 
     return {
         "vout_v": late.max() if limiting else late.min(),

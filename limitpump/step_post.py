@@ -22,7 +22,7 @@ def figures(folder, corner_temp, pin_dbm=None):
     final = measure.settled_mean(time, vout, stop)
     centres, means = measure.period_means(time, vout, step, stop)
     settle = measure.settle_time(centres, means, final, SETTLE_BAND_V)
-    peak, device, pair = ip_stress(folder, waves, step, stop)
+    [(peak, device, pair)] = ip_stress(folder, waves, (step, stop))
 
     return {
         "crest_v": float(measure.window(time, vout, step, stop).max()),
