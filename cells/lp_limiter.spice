@@ -28,6 +28,16 @@ XM1 VOUT G GND GND sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=32 ad=116 as=123.25 p
 XSH RF_P G RF_N GND sky130_fd_pr__nfet_01v8_lvt w=640 l=0.15 nf=32 ad=92.8 as=98.6 pd=652.6 ps=693.2
 XSH2 RF_P G RF_N GND sky130_fd_pr__nfet_01v8_lvt w=640 l=0.15 nf=32 ad=92.8 as=98.6 pd=652.6 ps=693.2
 
+* feed-forward from VOUT, band-pass into G
+* The stack passes little current until VOUT is past the onset, so through a step to
+* 0 dBm G lagged the tank's ring-up and the tank capacitance reached 2.04 V at ss_cold.
+* The pair lifts G with VOUT's rise; XRX returns X to GND in 0.8 us, so the slow rise
+* of a start from 0 V lifts G little. A single 2 pF from VOUT to G held G up through
+* the start and slowed it from 4.6 to 13.7 us at ss_cold, -12 dBm.
+XCF X VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=20
+XC2 G X sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=20
+XRX X GND GND sky130_fd_pr__res_high_po w=0.35 l=100
+
 * estimated wire load on G, until drawn
 CG G GND 5f
 .ends lp_limiter
