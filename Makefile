@@ -4,19 +4,26 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff harvest pending gmid sweep loads layout crossings mismatch long budget clean
+.PHONY: test pytest signoff harvest pending gmid sweep loads pgtemp layout crossings mismatch long budget clean
 
 test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; the pending list is printed first
+# every configuration, whole and side by side; the pending list is printed first, then
+# each run's output in turn, and any run that fails fails the target
 signoff: pending
+	@mkdir -p build
 	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -27,12 +34,38 @@ harvest:
 gmid:
 	$(PYTHON) -m limitpump.gmid
 
-# input power and load sweeps of the whole circuit at tt; results in build/sweep_*
-sweep:
-	$(SIGNOFF) sim signoff/limitpump.toml harvest --corner tt --at pin_dbm=-15,-12,-9,-6,-3,0 --out build/sweep_power | tee build/sweep_power.txt
+# Input power and load sweeps: the model at every corner (one model_sweep run a corner
+# serves both), the transistors with the extracted core at tt; CSV and PNG in doc/results/
+SWEEP_CORNERS := tt ss_cold ff_hot
+build/sweep/model.done:
+	mkdir -p build/sweep
+	for corner in $(SWEEP_CORNERS); do \
+	  $(SIGNOFF) sim sweep/limitpump.toml model_sweep --corner $$corner --out build/sweep/model.$$corner \
+	    > build/sweep/model.$$corner.txt 2>&1 & \
+	done; wait
+	touch $@
 
-loads:
-	$(SIGNOFF) sim signoff/limitpump.toml harvest --corner tt --at rload=20e3,50e3,100e3,200e3,500e3,1e6 --out build/sweep_load | tee build/sweep_load.txt
+sweep: build/sweep/model.done
+	start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/limitpump.toml harvest --corner tt --at pin_dbm=-15,-12,-9,-6,-3,0 --at rload=100e3 \
+	  --out build/sweep_power | tee build/sweep_power.txt; \
+	echo $$(( $$(date +%s) - start )) > build/sweep_power.seconds
+	$(PYTHON) -m limitpump.sweeps report
+
+loads: build/sweep/model.done
+	start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/limitpump.toml harvest --corner tt --at pin_dbm=-12 --at rload=20e3,50e3,100e3,200e3,500e3,1e6 \
+	  --out build/sweep_load | tee build/sweep_load.txt; \
+	echo $$(( $$(date +%s) - start )) > build/sweep_load.seconds
+	$(PYTHON) -m limitpump.sweeps report
+
+# power-good thresholds at 0, 27 and 70 C, each corner trimmed at 27 C
+pgtemp:
+	for corner in $(SWEEP_CORNERS); do \
+	  $(SIGNOFF) sim signoff/limitpump.toml pg_threshold --corner $$corner --at temp=0,27,70 --out build/pg_temp.$$corner \
+	    > build/pg_temp.$$corner.txt 2>&1; \
+	done
+	$(PYTHON) -m limitpump.sweeps pg
 
 # the rectifier core's layout: build/gds/lp_rectifier.gds and doc/lp_rectifier_layout.png
 layout:
