@@ -45,8 +45,12 @@ First review
    * - 5
      - The model leaves out the limiter and detector loads and the input admittance
      - major
-     - Not built yet: the model is a later step and stands in ``signoff/pending``
-     - none yet
+     - The model's loads on VOUT are the limiter's curve, the detector's current and the
+       pump's reverse leakage, each from its own block run at the corner; the input
+       admittance (conductance from power balance, and capacitance) comes from the core's
+       runs, which drive it through the board and lp_vbn; the MIM corner, edge term
+       included, enters through lp_vbn's two-port from an AC run at the corner
+     - ``model_fit`` at every corner (model_agreement); the 0 dBm points of ``make sweep``
    * - 6
      - An aborted or mistimed run can pass
      - major
@@ -240,8 +244,9 @@ tree. Each finding below is its case, with what we did.
      - blocker
      - The inputs' DC return is 0.15 MOhm, so they settle in about 12 us. ``device_stress``
        stays on the settled state, and the post script prints the whole run's figure too
-       (``stress_run_v``). The step's figure is a row of its own, ``step_stress``, and is
-       not met yet; both stand in ``signoff/pending``
+       (``stress_run_v``). The step's figure is a row of its own, ``step_stress``, met
+       since the limiter's band-pass feed-forward (1.94 V at ss_cold); the whole run's
+       figure, 2.19 V at ss_cold, stands in ``signoff/pending``
      - ``device_stress``, ``step_stress``
    * - 24
      - Straps picked per process corner are no product: the code follows the MIM corner, so
@@ -317,6 +322,17 @@ These changed the plan after both reviews, and no independent review has read th
      - Stack devices 8/4 on a 1 MOhm pull-down; the stack draws 73 nA at 1.0 V, tt, over
        the plan's 30 nA, inside the quiescent row
      - ``step_limited``, ``quiescent``
+   * - Driven straight at RF_P and RF_N, the core gave 30% more current than in the
+       whole circuit, because ideal sources short the harmonics of the pump's pulses
+     - The model's core runs drive it through the board's source, the inductor halves
+       and lp_vbn, with a DC servo of the inputs' common mode as a fixture
+       (``doc/failures.rst``)
+     - ``model_fit`` (model_agreement)
+   * - Through a step from -12 to 0 dBm the boost capacitor reached 2.04 V at ss_cold
+       before the limiter's gate followed VOUT up through its stack
+     - A band-pass feed-forward from VOUT to the gate (two 4 pF MIM in series, the middle
+       returned to GND); a plain capacitor also slowed the start from 0 V threefold
+     - ``power_step`` (step_stress, 1.94 V at ss_cold); ``cold_start``
    * - Trim below the tap gives steps that grow threefold across the range, and the range
        sat high at ss with low resistance
      - The trim segments sit at the VOUT end, shorted by lvt PMOS switches, in even 26 mV

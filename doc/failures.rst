@@ -225,3 +225,55 @@ A dead bias with a live VREF in the comparator bench
 Trapezoidal integration in the start-up bench
    It left tens of nA of error in the source current for 100 us after the start-up spike,
    and a 1 us ramp at ss_cold read as never started. The bench uses gear.
+
+Limiter
+-------
+
+The limiter's gate behind a step to full power
+   Through a step of the source from -12 to 0 dBm into 1 MOhm the tank rang up within a
+   few carrier cycles, but the limiter's gate followed VOUT only through the stack, which
+   passes little current until VOUT is past the onset. The boost capacitor reached 2.04 V
+   at ss_cold (extracted core), against 1.98 V. A 2 pF MIM from VOUT to the gate held it
+   to 1.94 V, but it also lifted the gate through a start from 0 V, which then took 13.7 us
+   in place of 4.6 us at ss_cold, -12 dBm. The feed-forward is now a band-pass: two 4 pF
+   MIM in series from VOUT to the gate, their middle returned to GND through a 100 um
+   res_high_po, so a start's slow rise passes little. Through the step the boost capacitor
+   now reaches 1.94 V at ss_cold, and a start takes 5.7 us (signoff run).
+
+Model
+-----
+
+Figures in this section are from the model's block runs on the extracted core (``limitpump/blocks.py``).
+
+Ideal drive at the rectifier inputs
+   We first drove RF_P and RF_N straight from sine sources. At tt that core delivered
+   25 uA at the whole circuit's swing (0.516 V) and 1.443 V, where the whole circuit's
+   loads take 19 uA, so the model would have read about 60 mV high. Ideal sources short
+   the harmonics of the pump's current pulses, which the tank and C_D do not. The core
+   is now driven through the board's source, the inductor halves and lp_vbn at the TUNE
+   code, and the swing is the fundamental that results (19.7 uA at the same point).
+
+Input level left by the operating point
+   Driven through C_D, the inputs' DC level starts 50 mV above v1 and settles through
+   the 0.15 MOhm returns in 12 us, far longer than a block run, and the surplus current
+   into v1 read as pump current. A servo of the inputs' common mode towards v1, a fixture
+   of these runs only, settles it in 0.4 us; a first servo on each input alone sensed the
+   carrier and loaded the inputs, so it senses the mean of the two.
+
+One fit over a wide grid
+   A single linear fit of each stage's drop over 1.25 to 1.65 V and -13.5 to -10.5 dBm
+   missed v1 by up to 30 mV and the output by 3% at tt, because at the top of that range
+   the limiter's shunt clips the inputs. The pump and the input admittance are now
+   linearised about the point sought, from four core runs 1 dB and 60 mV either side.
+
+Mismatch drawn apart in each run
+   A mismatch sample draws its devices in netlist order, so the limiter of a separate
+   DC deck had other draws than the limiter beside the core. Every block run of a sample
+   now holds one fixture netlist, the core's part first, and takes the limiter's curve
+   and the reverse leakage from the same instances that the core runs use.
+
+Sweep points centred on the one before
+   In the sweeps each point was first linearised about the output of the point before;
+   a 3 dB step often moved the output past the runs' 60 mV bracket, which cost a second
+   set of four runs. The centre now comes from the -12 dBm parameters' prediction for the
+   point.

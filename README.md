@@ -55,37 +55,47 @@ each bench finds its own TUNE and TRIM codes at 27 C.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| vout_typical, vout_extracted (lowest output, last 5 us) | at least 1.0 V | 1.438 V | 1.551 V | 1.262 V |
+| vout_typical, vout_extracted (lowest output, last 5 us) | at least 1.0 V | 1.441 V | 1.555 V | 1.267 V |
 | flag_asserted (FLAG over VOUT) | at least 0.9 | 0.993 | 0.994 | 0.990 |
-| settled_nominal (drift, last 5 us) | at most 5 mV | 0.06 mV | 0.27 mV | 0.03 mV |
-| vout_limited (highest output, 0 dBm, 1 MOhm) | at most 1.8 V | 1.540 V | 1.690 V | 1.350 V |
-| device_stress (0 dBm, 1 MOhm, settled) | at most 1.98 V | 1.726 V | 1.854 V | 1.550 V |
-| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.17 mV | 0.42 mV | 0.04 mV |
+| settled_nominal (drift, last 5 us) | at most 5 mV | 0.05 mV | 0.24 mV | 0.02 mV |
+| vout_limited (highest output, 0 dBm, 1 MOhm) | at most 1.8 V | 1.558 V | 1.706 V | 1.360 V |
+| device_stress (0 dBm, 1 MOhm, settled) | at most 1.98 V | 1.676 V | 1.796 V | 1.506 V |
+| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.14 mV | 0.31 mV | 0.06 mV |
 | limiter_onset (1 uA) | at least 1.1 V | 1.375 V | 1.515 V | 1.187 V |
+| model_agreement (model against the whole circuit) | at most 5 % | 0.29 % | 0.33 % | 0.10 % |
+| vout_sigma (model, 30 mismatch samples) | at most 20 mV | 0.72 mV | | |
 | pg_rise, after trim | 0.80 to 0.95 V | 0.880 V | 0.872 V | 0.852 V |
 | pg_hysteresis, after trim | at least 40 mV | 81.6 mV | 82.2 mV | 49.0 mV |
 | flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.112 | 0.099 | 0.194 |
 | pg_sigma, code 100, 30 samples | at most 25 mV | 11.9 mV | | |
 | bias_startup | at most 20 us | 4.65 us | 6.49 us | 1.44 us |
-| cold_start (0 V to 1.0 V, -12 dBm) | at most 100 us | 4.98 us | 4.57 us | 7.74 us |
-| cold_start_low_power (0 V to FLAG, -15 dBm) | at most 100 us | 18.1 us | 22.2 us | 17.6 us |
-| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 1.001 / 1.363 V | 0.994 / 1.499 V | 0.999 / 1.179 V |
-| step_limited (crest, -12 to 0 dBm, 1 MOhm) | at most 1.8 V | 1.601 V | 1.763 V | 1.388 V |
-| step_settled | at most 40 us | 0.44 us | 5.83 us | 0.52 us |
+| cold_start (0 V to 1.0 V, -12 dBm) | at most 100 us | 5.90 us | 5.72 us | 8.04 us |
+| cold_start_low_power (0 V to FLAG, -15 dBm) | at most 100 us | 19.1 us | 23.3 us | 18.2 us |
+| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 0.997 / 1.395 V | 0.991 / 1.519 V | 1.000 / 1.196 V |
+| step_limited (crest, -12 to 0 dBm, 1 MOhm) | at most 1.8 V | 1.589 V | 1.745 V | 1.382 V |
+| step_settled | at most 40 us | 2.43 us | 3.61 us | 1.84 us |
 | quiescent, 1.0 V, no RF | at most 0.5 uA | 0.338 uA | | |
-| efficiency_stretch (stretch) | at least 40 % | 33.0 % | | |
-| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.133 V | | |
+| efficiency_stretch (stretch) | at least 40 % | 33.2 % | | |
+| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.134 V | | |
 
 The project's own rows, from the same run: step_stress (largest device voltage through the
-step, at most 1.98 V) reads 1.855, 2.044 and 1.627 V and is not met at ss_cold; the largest
-drift of the pump's inner period means (v1, the gates, the limiter's gate, the rectifier
-inputs) is at most 2.8 mV at -12 dBm, 3.4 mV at 0 dBm and 2.0 mV at -15 dBm (tt), against
-5 mV.
+step, at most 1.98 V) reads 1.781, 1.942 and 1.568 V; the largest drift of the pump's inner
+period means (v1, the gates, the limiter's gate, the rectifier inputs) is at most 2.8 mV at
+-12 dBm, 3.1 mV at 0 dBm and 1.8 mV at -15 dBm (tt), against 5 mV.
 
-The verdict is `SIGNOFF OPEN`: what is not met or not built stands in `signoff/pending`
-(the Python model with its vout_sigma and model_agreement rows, the second circuit fault,
-the step's stress, the datasheet and sweeps). The planted circuit fault, a limiter stack
-device wired with its gate on VOUT, fails limiter_onset at every corner.
+The verdict is `SIGNOFF PASS`: every locked row and the project's own rows hold at every
+corner, and the one stretch row that is missed (efficiency) is printed and gates nothing.
+`signoff/pending` lists what is not met outside the rows or not built yet (the stress in
+the first microsecond of a precharged start at 0 dBm, the third pump stage, the fs_hot
+crossing's hysteresis, the area against the plan's budget and others), each with its
+reason. The planted circuit faults are caught: a limiter stack device wired with its gate
+on VOUT fails limiter_onset at every corner, and, in the drawn core, the auxiliary
+capacitors moved onto the gate buses of their own phase take the core's output to 0.46 to
+0.49 V and fail vout_core (its fault run in `signoff run signoff/lp_rectifier.toml`). The
+same fault moves the model: in one run of the model's block runs on the faulty extraction
+at tt, outside CI and any make target, the fitted stage drops at the operating swing rose
+from 0.20 and 0.24 V to 0.64 and 0.73 V, and the model's output at -12 dBm fell from 1.45
+to 0.79 V.
 
 The drawn core, `signoff run signoff/lp_rectifier.toml`, is `SIGNOFF PASS`: DRC clean in
 Magic and KLayout, LVS matched in netgen, 1,778 fF of extracted wiring, 241.75 x 140.38 um
@@ -105,6 +115,31 @@ A 250 us run of the harvest bench (`make long`, schematic core) reads the same o
 40 us run within 1 mV at -12 dBm and 3 mV at 0 dBm at every corner, and a settled stress at
 0 dBm that is lower by at most 26 mV (1.838 V at ss_cold), so the 40 us run is settled.
 
+## Model
+
+`limitpump/model.py` predicts the output, the efficiency, the ripple and the output spread
+from the input power and the load at one corner, one short function a stage of the signal
+path: the source, lp_vbn as a two-port with the rectifier's input admittance closing it,
+each pump stage's drop and output resistance, the loads on VOUT (resistor, limiter,
+detector, reverse leakage), and scipy's root finders for the point where they meet. Every
+parameter comes from block runs of the leaf cells at the same corner, the core extracted
+(`limitpump/blocks.py`): the core driven through the board and lp_vbn at four points
+about the operating point, the same core and limiter with no RF, the detector, lp_vbn at
+the carrier and the store. The command benches `model_fit` (model against the whole
+circuit) and `model_spread` (one mismatch sample) run them inside `signoff run`.
+
+At -12 dBm into 100 kOhm the model reads 1.450, 1.564 and 1.273 V where the whole circuit
+reads 1.446, 1.559 and 1.275 V (mean output; model_fit in `signoff run`: 0.29, 0.33 and
+0.10 %), and it picks the same TUNE code as the circuit's own search at every corner. Over
+30 fixed-seed mismatch samples of its block runs at tt its output spreads by 0.72 mV
+(model_spread): the pump's devices are wide and the limiter's stack long. The model is
+compared with the transistors on that output only; its other figures (the sweeps, the
+ripple, the spread) are predictions, and say so in the datasheet.
+
+The datasheet, `doc/datasheet.rst`, gathers the characteristics with min, typical and max
+over the corners, the sweeps of input power and load (`make sweep`, `make loads`) and the
+power-good thresholds against temperature (`make pgtemp`).
+
 ## Power budget
 
 `make budget` (`benches/power_budget.sp`, tt, -12 dBm into 100 kOhm, extracted core) splits
@@ -113,18 +148,19 @@ the pump's and the detector's share is what remains of the power into the IP.
 
 | Where | uW | Share of available |
 | --- | --- | --- |
-| available at the source | 63.10 | 100 % |
-| reflected at the antenna port | 3.06 | 4.8 % |
-| inductor halves, Q of 30 | 22.26 | 35.3 % |
+| available at the source | 63.10 | 100.0 % |
+| reflected at the antenna port | 3.03 | 4.8 % |
+| inductor halves, Q of 30 | 22.31 | 35.4 % |
 | tank bank's bias resistors | 0.29 | 0.5 % |
 | rectifier inputs' DC returns | 1.79 | 2.8 % |
 | RF shunt | 0.00 | 0.0 % |
-| clamp, at 1.443 V | 6.40 | 10.1 % |
-| pump and detector | 8.47 | 13.4 % |
-| load, 100 kOhm | 20.83 | 33.0 % |
+| clamp, at 1.446 V | 6.32 | 10.0 % |
+| pump and detector | 8.43 | 13.4 % |
+| load, 100 kOhm | 20.91 | 33.1 % |
 
 The board inductor takes the largest share. The clamp, whose onset is 1.375 V at tt,
-takes a tenth, and the load keeps a third.
+takes a tenth, and the load keeps a third. (Rerun after the limiter's feed-forward was
+added; the shares moved by at most 0.1 points.)
 
 ## Tools
 
@@ -145,6 +181,9 @@ make harvest    # the whole circuit at tt, -12 dBm into 100 kOhm
 make test       # pytest, the layout, then signoff run on every configuration in signoff/
 make crossings  # block benches at the crossing corners, outside CI
 make budget     # where the power goes at tt
+make sweep      # -15 to 0 dBm: the model at every corner, the transistors at tt
+make loads      # 20 kOhm to 1 MOhm at -12 dBm, the same way
+make pgtemp     # power-good thresholds at 0, 27 and 70 C
 ```
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
@@ -154,8 +193,11 @@ runs: 13 min 19 s, 14 min 43 s and 17 min 9 s, 74 to 95 CPU-minutes): about 10 t
 minutes for `signoff/limitpump.toml`, most of it in the harvest, cold-start and power-step
 runs (one core each), and 3 to 4 minutes for the drawn core's DRC, LVS, extraction, block
 bench and layout fault. Of the records outside CI, each 250 us run of `make long`
-took about 12 minutes on one core of a shared machine; the other targets were run in
-pieces and not timed as a whole.
+took about 12 minutes on one core of a shared machine. `make sweep loads` took 38 minutes:
+the model's sweep 28 to 29 minutes a corner (three corners side by side, two ngspice runs
+each, 36 points of four to eight core runs), then the transistor sweeps 6 minutes (input
+power) and 3.4 minutes (loads), six runs side by side. `make pgtemp` was not timed; the
+other targets were run in pieces and not timed as a whole.
 
 ## Layout of the project
 
@@ -164,8 +206,9 @@ pieces and not timed as a whole.
 | `cells/` | one leaf block a file, and the top `lp_harvester.spice` |
 | `benches/` | ngspice decks, one a bench, the board fixture and the search fragments |
 | `layout/` | the gdstk script of the rectifier core |
-| `limitpump/` | raw reader, measurements, the post scripts, gm/ID plots |
+| `limitpump/` | raw reader, measurements, the post scripts, the model with its block runs, command benches and sweeps, gm/ID plots |
 | `signoff/` | the configurations, the locked rows and `pending` |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
+| `sweep/` | the configuration of the model's sweep bench, run outside CI |
 | `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, failure notes, crossings, gm/ID curves, layout plot |
+| `doc/` | datasheet, design review, failure notes, crossings, gm/ID curves, layout plot; `doc/results/` the sweeps' tables and plots |
