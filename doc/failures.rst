@@ -240,6 +240,17 @@ The limiter's gate behind a step to full power
    res_high_po, so a start's slow rise passes little. Through the step the boost capacitor
    now reaches 1.94 V at ss_cold, and a start takes 5.7 us (signoff run).
 
+A stronger stack did not catch the step
+   The worst point comes 1.5 carrier cycles after the step's edge, when VOUT has risen
+   0.10 V and the gate's mean 0.01 V, so nothing that works through the stack's DC
+   current is fast enough. A stack three times as wide on a third of the pull-down read
+   2.003 V at ss_cold, lowered the onset to 1.143 V at ff_hot and drew 220 nA at 1.0 V.
+
+The gate driven from the RF swing
+   A doubler from each input into the gate held the gate up at any steady full power as
+   well, and the clamp drained the store within 1 us of the step. No RF level tells a
+   step from steady full power; only VOUT's rate of rise does.
+
 Model
 -----
 

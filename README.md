@@ -188,11 +188,13 @@ make pgtemp     # power-good thresholds at 0, 27 and 70 C
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
-A clean-clone `.ci/run` with an empty HOME took 13 to 17 minutes on 8 cores here (three
-runs: 13 min 19 s, 14 min 43 s and 17 min 9 s, 74 to 95 CPU-minutes): about 10 to 13
-minutes for `signoff/limitpump.toml`, most of it in the harvest, cold-start and power-step
-runs (one core each), and 3 to 4 minutes for the drawn core's DRC, LVS, extraction, block
-bench and layout fault. Of the records outside CI, each 250 us run of `make long`
+A clean-clone `.ci/run` with an empty HOME took 22 min 40 s on 8 cores here, with the two
+configurations running side by side: `signoff/limitpump.toml` in about 22 minutes, most of
+it in the harvest, cold-start and power-step runs and the model's benches (model_fit runs
+the whole circuit again at each corner, model_spread 30 samples of its block runs), and
+`signoff/lp_rectifier.toml` in about 11 minutes beside it (DRC, LVS, extraction, the core's
+bench and its two faults). Before the model, three runs one configuration after the other
+took 13 to 17 minutes. Of the records outside CI, each 250 us run of `make long`
 took about 12 minutes on one core of a shared machine. `make sweep loads` took 38 minutes:
 the model's sweep 28 to 29 minutes a corner (three corners side by side, two ngspice runs
 each, 36 points of four to eight core runs), then the transistor sweeps 6 minutes (input
