@@ -25,7 +25,7 @@ transistors (the whole circuit with the extracted core) on the output at -12 dBm
 100 kOhm only (model_fit, row model_agreement); at other points it is a prediction.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.optimize import brentq
@@ -195,17 +195,21 @@ def swing_at(params, p_available, vout):
     raise ModelError(f"no swing up to {MAX_SWING_V} V meets the source at {vout:.3f} V")
 
 
-def solve(params, pin_dbm, rload, vmin=0.05, vmax=2.5):
-    """The settled operating point at pin_dbm into rload."""
-    p_available = available_power(pin_dbm)
-
+def settled_output(params, p_available, rload, vmin=0.05, vmax=2.5, xtol=1e-7):
+    """The output at which the pump's current, at the swing the network gives, meets the loads'."""
     def surplus(vout):
         swing = swing_at(params, p_available, vout)
         return pump_current(params.stages, swing, vout) - params.loads.current(vout, rload)
 
     if surplus(vmin) < 0 or surplus(vmax) > 0:
-        raise ModelError(f"no output between {vmin} and {vmax} V at {pin_dbm} dBm into {rload:g} Ohm")
-    vout = brentq(surplus, vmin, vmax, xtol=1e-7)
+        raise ModelError(f"no output between {vmin} and {vmax} V at {p_available:.4g} W into {rload:g} Ohm")
+    return brentq(surplus, vmin, vmax, xtol=xtol)
+
+
+def solve(params, pin_dbm, rload):
+    """The settled operating point at pin_dbm into rload."""
+    p_available = available_power(pin_dbm)
+    vout = settled_output(params, p_available, rload)
     swing = swing_at(params, p_available, vout)
     current = params.loads.current(vout, rload)
     return Point(pin_dbm=pin_dbm, rload=rload, vout=vout, swing=swing, current=current,
@@ -225,27 +229,26 @@ def output_sigma(params, pin_dbm, rload, vout, step=1e-3):
     spread = np.sqrt(sum(stage.sigma ** 2 for stage in params.stages))
     if spread == 0:
         return 0.0
-    moved = [Stage(s.drop + step, s.per_swing, s.rout) for s in params.stages]
-    shifted = Parameters(params.corner, params.code, params.network, params.admittance, moved,
-                         params.loads, params.board)
-    p_available = available_power(pin_dbm)
-
-    def surplus(v):
-        swing = swing_at(shifted, p_available, v)
-        return pump_current(shifted.stages, swing, v) - shifted.loads.current(v, rload)
-
-    v_moved = brentq(surplus, 0.05, 2.5, xtol=1e-8)
+    moved = [replace(stage, drop=stage.drop + step, sigma=0.0) for stage in params.stages]
+    v_moved = settled_output(replace(params, stages=moved), available_power(pin_dbm), rload, xtol=1e-8)
     per_drop = (v_moved - vout) / (len(params.stages) * step)
     return abs(per_drop) * spread
 
 
 # --- fits from the block runs -------------------------------------------------------------
 
+def swings_and_currents(points, reverse):
+    """Each core run's swing, and its forward current: the output current plus the reverse
+    leakage that the run's output level draws back."""
+    amps = np.array([p.amp for p in points])
+    forward = np.array([p.current + reverse(p.vout) for p in points])
+    return amps, forward
+
+
 def fit_stages(points, reverse):
     """Stage drops and output resistances from the core runs, by least squares of
     2A - (stage step) = D + K A + R I_f for each stage."""
-    amps = np.array([p.amp for p in points])
-    forward = np.array([p.current + reverse(p.vout) for p in points])
+    amps, forward = swings_and_currents(points, reverse)
     steps = [np.array([p.v1 for p in points]), np.array([p.vout - p.v1 for p in points])]
     basis = np.column_stack([np.ones_like(amps), amps, forward])
     stages = []
@@ -257,8 +260,7 @@ def fit_stages(points, reverse):
 
 
 def fit_admittance(points, reverse):
-    amps = np.array([p.amp for p in points])
-    forward = np.array([p.current + reverse(p.vout) for p in points])
+    amps, forward = swings_and_currents(points, reverse)
     a0, i0 = amps.mean(), forward.mean()
     basis = np.column_stack([np.ones_like(amps), amps - a0, forward - i0])
     conductance = np.array([2 * p.power / (2 * p.amp) ** 2 for p in points])

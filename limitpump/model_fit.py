@@ -8,7 +8,7 @@ same point, and prints vout_error_pct with both outputs. Nothing is shared with 
 import os
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -148,9 +148,7 @@ def without_limiter(params, env):
     """The model's output with the limiter's curve taken out: how far the clamp holds the
     output down, printed for the record (the pump is extrapolated above its runs)."""
     flat = model.Curve(np.array([0.0, 3.0]), np.array([0.0, 0.0]))
-    loads = model.Loads(limiter=flat, detector=params.loads.detector, reverse=params.loads.reverse)
-    free = model.Parameters(params.corner, params.code, params.network, params.admittance, params.stages,
-                            loads, params.board)
+    free = replace(params, loads=replace(params.loads, limiter=flat))
     point = model.solve(free, env.pin_dbm, env.rload)
     return {"vout_no_limiter_v": point.vout, "efficiency_no_limiter_pct": 100 * point.efficiency}
 
