@@ -284,14 +284,13 @@ Mismatch drawn apart in each run
    and the reverse leakage from the same instances that the core runs use.
 
 Reverse leakage from an ambiguous operating point
-   With no RF the pump's cross-coupled pairs have more than one DC state. A DC sweep of
-   the held output took gmin stepping at its first point in ten of thirty mismatch
-   samples; started from 2 V it found another state, with about twice the leakage at
-   1.0 V of the quiescent bench's. The sweep now runs up from 0 V, as the output rises in
-   the quiescent bench, with the harvest decks' rshunt and itl1 options; where its
-   continuation still takes gmin stepping (one sample in thirty) a sweep at another step
-   follows, and only a run with a clean log is used. The leakage is under 1% of the
-   load current at -12 dBm.
+   With no RF the pump's cross-coupled pairs have more than one DC state: the leakage at
+   1.0 V, tt, read 19 to 38 nA in the states that different sweeps and hinted operating
+   points found. A DC sweep of the held output from 0.5 V took gmin stepping at its first
+   point in ten of thirty mismatch samples. The sweep now runs up from 0 V with the
+   harvest decks' rshunt and itl1 options; where its continuation still takes gmin
+   stepping (one sample in thirty) a sweep at another step follows, and only a run with
+   a clean log is used. The leakage stays under 1% of the load current at -12 dBm.
 
 Sweep points centred on the one before
    In the sweeps each point was first linearised about the output of the point before;

@@ -249,11 +249,11 @@ REVERSE_STEPS_V = (0.01, 0.02, 0.005)
 def reverse_leakage(deck):
     """Current into the core's output with no RF, against the output voltage; the limiter off.
 
-    Swept up from 0 V, as the output rises in the quiescent bench: the cross-coupled pairs
-    have more than one DC state, and an operating point found from 2 V lands in another. In
-    about one mismatch sample of thirty the sweep's continuation took gmin stepping part-way
-    at 10 mV steps, so a sweep at another step follows; none of them is used unless its log
-    is clean."""
+    Swept up from 0 V. With no RF the cross-coupled pairs have more than one DC state, and
+    the leakage at 1.0 V, tt, read 19 to 38 nA in the states that different sweeps found,
+    under 1% of the load current at -12 dBm. In about one mismatch sample of thirty the
+    sweep's continuation took gmin stepping part-way at 10 mV steps, so a sweep at another
+    step follows; none of them is used unless its log is clean."""
     problems = []
     for step in REVERSE_STEPS_V:
         try:
