@@ -71,25 +71,29 @@ pgtemp:
 layout:
 	$(PYTHON) layout/lp_rectifier.py
 
-# each block's shortest bench at the crossings of crossings/limitpump.toml, outside CI;
-# results in build/crossings/*.txt, summarised by hand in doc/crossings.rst
+# each block's shortest bench at the crossings of crossings/limitpump.toml, outside CI,
+# then the start from 0 V at -15 dBm there; results in build/crossings/*.txt, summarised
+# in doc/crossings.rst. Two runs side by side.
 CROSSINGS := ss_cold_low ff_hot_high tt_low tt_high sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := limiter bias_start pg_threshold tune_rule trim_float
 crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  for bench in limiter bias_start pg_threshold; do \
+	  for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim crossings/limitpump.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 	      > build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
 	  done; \
 	done
+	printf '%s\n' $(CROSSINGS) | xargs -P 2 -I{} sh -c '$(SIGNOFF) sim crossings/limitpump.toml cold_start \
+	  --corner {} --at pin_dbm=-15 --at rload=100e3 --out build/crossings/cold_start.{} > build/crossings/cold_start.{}.txt 2>&1'
 	$(SIGNOFF) sim crossings/limitpump.toml harvest --corner ff_hot --at pin_dbm=-15 --out build/crossings/harvest_low.ff_hot \
 	  > build/crossings/harvest_low.ff_hot.txt 2>&1
 	$(SIGNOFF) sim crossings/limitpump.toml harvest --corner sf_cold --at pin_dbm=-12 --out build/crossings/harvest.sf_cold \
 	  > build/crossings/harvest.sf_cold.txt 2>&1
 
-# 30 mismatch samples of the trimmed detector at ss_cold and ff_hot
+# 30 mismatch samples of the trimmed detector at each locked corner
 mismatch:
-	for corner in ss_cold ff_hot; do \
+	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim crossings/mismatch.toml pg_threshold --corner $$corner --samples 30 --out build/mismatch.$$corner \
 	    | tee build/mismatch.$$corner.txt || exit 1; \
 	done

@@ -8,14 +8,22 @@
 * The amplitude steps once, by kstep at tstep over tedge; by default it never does.
 .param kstep=1 tstep=1 tedge=100n
 VENV env 0 pwl(0 1 {tstep} 1 {tstep+tedge} {kstep})
-BSP sp 0 V={vamp/2}*v(env)*sin(6.2831853*fin*time)
-BSN sn 0 V={-vamp/2}*v(env)*sin(6.2831853*fin*time)
+* The carrier is cut once, at tcut for gap with 10 ns edges; by default it never is.
+.param tcut=1 gap=1u
+VGAP carrier 0 pwl(0 1 {tcut} 1 {tcut+10n} 0 {tcut+10n+gap} 0 {tcut+20n+gap} 1)
+BSP sp 0 V={vamp/2}*v(env)*v(carrier)*sin(6.2831853*fin*time)
+BSN sn 0 V={-vamp/2}*v(env)*v(carrier)*sin(6.2831853*fin*time)
 RSP sp lp 25
 RSN sn ln 25
 LP lp lpr {lhalf}
 LN ln lnr {lhalf}
-RLP lpr ANT_P {6.2831853*fin*lhalf/qind}
-RLN lnr ANT_N {6.2831853*fin*lhalf/qind}
+RLP lpr ANT_PB {6.2831853*fin*lhalf/qind}
+RLN lnr ANT_NB {6.2831853*fin*lhalf/qind}
+
+* probe at the antenna port: shorts, except the small-signal drive of the TUNE prediction
+.param acv=0
+VAP ANT_PB ANT_P dc 0 ac {acv}
+VAN ANT_NB ANT_N dc 0 ac {acv} 180
 
 XIP ANT_P ANT_N VOUT FLAG TRIM0 TRIM1 TRIM2 0 lp_harvester tune0={tune0} tune1={tune1} tune2={tune2}
 

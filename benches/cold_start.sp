@@ -13,8 +13,9 @@ set num_threads=1
 let tcorner = 0
 let best = 99
 let trimcode = 4
-let bestcurrent = -1
 let tunecode = 0
+let cuncut = 0
+let ttune = 0
 
 tran 1n 2n
 let tcorner = v(tc)[0]
@@ -22,17 +23,19 @@ destroy all
 
 * the corner's own codes, as the harvest bench finds them
 .include trim_search.sp
-.include tune_search.sp
+.include tune_predict.sp
 
 * start: store, pump, tank and detector at 0 V, hold open
+* 50 us covers the slowest start with twice its time; a start slower than the run prints
+* 1000 us and fails, though the rows allow 100 us.
 alterparam rfmode=1
 alterparam rhold=1e15
 alterparam icmode=2
 reset
 option temp=$&tcorner
 save v(VOUT) v(FLAG) v(tc) v(XIP.RF_P) v(XIP.RF_N) @m.xip.xlim.xsh.msky130_fd_pr__nfet_01v8_lvt[id] @m.xip.xlim.xsh2.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 1n 110u 0 0.35n
-meas tran tstart avg v(tc) from=1u to=110u
+tran 1n 50u 0 0.35n
+meas tran tstart avg v(tc) from=1u to=50u
 echo "trace start temp $&tstart"
 
 * time to 1.0 V
@@ -53,7 +56,7 @@ let flag_vout_v = 0
 if vpeak > 0.1
   meas tran tlow when v(VOUT)=0.1 rise=1
   meas tran halflow find half at=tlow
-  meas tran halfmax max half from=tlow to=110u
+  meas tran halfmax max half from=tlow to=50u
   if halflow > 0
     let flag_us = tlow*1e6
     let flag_vout_v = 0.1
@@ -80,7 +83,7 @@ let shunt_rms_ua = sqrt(shuntsquare)*1e6
 echo "shunt_power_uw = $&shunt_power_uw"
 echo "shunt_rms_ua = $&shunt_rms_ua"
 
-meas tran vend avg v(VOUT) from=108.009u to=110u
+meas tran vend avg v(VOUT) from=48.009u to=50u
 echo "end_vout_v = $&vend"
 .endc
 .end

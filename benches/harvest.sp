@@ -22,8 +22,9 @@ set num_threads=1
 let tcorner = 0
 let best = 99
 let trimcode = 4
-let bestcurrent = -1
 let tunecode = 0
+let cuncut = 0
+let ttune = 0
 let tstop = 40e-6
 
 * corner temperature, read before the searches
@@ -33,7 +34,7 @@ let tstop = v(tm)[0]
 destroy all
 
 .include trim_search.sp
-.include tune_search.sp
+.include tune_predict.sp
 .include precharge_search.sp
 
 * measured run at the corner temperature, from the precharged store

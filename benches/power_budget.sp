@@ -13,13 +13,14 @@ LimitPump power budget at -12 dBm into 100 kOhm
 set num_threads=1
 
 let tcorner = 0
-let bestcurrent = -1
 let tunecode = 0
+let cuncut = 0
+let ttune = 0
 tran 1n 2n
 let tcorner = v(tc)[0]
 destroy all
 
-.include tune_search.sp
+.include tune_predict.sp
 .include precharge_search.sp
 
 alterparam rfmode=1

@@ -18,6 +18,25 @@ XS0 T1 TRIM0 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 
 XS1 T2 TRIM1 T1 VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2 T3 TRIM2 T2 VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* pin defaults, untrimmed code 100
+* A keeper holds each pin at its untrimmed level when nothing is tied to it; a tie
+* overrides it, and its inverter then turns the keeper off, so no static current flows
+* in either state. The MIM unit on each pin sets the side it takes as VOUT rises from
+* 0 V: TRIM2 rides up with VOUT, TRIM0 and TRIM1 stay at GND against the switch's
+* gate coupling (about 35 fF).
+XI2P K2 TRIM2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2N K2 TRIM2 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2 TRIM2 K2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2 TRIM2 VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XI1P K1 TRIM1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1N K1 TRIM1 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1 TRIM1 K1 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1 TRIM1 GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XI0P K0 TRIM0 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI0N K0 TRIM0 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK0 TRIM0 K0 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC0 TRIM0 GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * fixed part above the tap, 1.45 MOhm
 * n-well at VOUT
 XRT1 T3 T4 VOUT sky130_fd_pr__res_high_po w=0.35 l=725.8
@@ -36,6 +55,9 @@ XRB6 B5 B6 GND sky130_fd_pr__res_high_po w=0.35 l=660.4
 XRB7 B6 B7 GND sky130_fd_pr__res_high_po w=0.35 l=660.4
 XRB8 B7 GND GND sky130_fd_pr__res_high_po w=0.35 l=660.4
 
-* estimated wire load on the tap
+* estimated wire loads
 CWD VDIV GND 10f
+CW0 TRIM0 GND 5f
+CW1 TRIM1 GND 5f
+CW2 TRIM2 GND 5f
 .ends lp_divider

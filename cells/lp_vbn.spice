@@ -1,5 +1,5 @@
 * lp_vbn: tank capacitance, tuning bank and divider capacitors
-.subckt lp_vbn ANT_P ANT_N RF_P RF_N GND tune0=0 tune1=0 tune2=0
+.subckt lp_vbn ANT_P ANT_N RF_P RF_N GND tune0=1 tune1=1 tune2=1
 
 * fixed boost capacitance
 * 51 units centre the bank: codes 1, 3 and 6 at ss_cold, tt and ff_hot

@@ -45,7 +45,7 @@ def check_log(log, lines, corner_temp):
     faults = measure.log_faults(log)
     if faults:
         raise RunError(f"the log shows {faults[0]!r}")
-    for kinds, count, temp, what in ((("trim", "tune"), 16, SEARCH_TEMP_C, "a search"),
+    for kinds, count, temp, what in ((("trim", "tune"), 9, SEARCH_TEMP_C, "a search or the TUNE prediction"),
                                      (("pre",), PRECHARGE_PASSES, corner_temp, "a precharge pass")):
         temperatures = run_temperatures(lines, kinds)
         if len(temperatures) != count:
@@ -55,22 +55,36 @@ def check_log(log, lines, corner_temp):
             raise RunError(f"{what} ran at {wrong[0]} C, not {temp} C")
 
 
-def ip_stress(folder, waves, *windows):
-    """Largest voltage across any kit device of the IP instance xip, one (value, device, pair)
-    for each (start, stop) window; the netlist is read once."""
+def internal_drift(waves, stop):
+    """(net, drift in mV) of the inner net whose period mean moves most over the 5 us to stop."""
+    time = waves["time"]
+    return measure.worst([(net, 1e3 * abs(measure.drift(time, waves[f"v({net})"], stop))) for net in INTERNAL_NETS],
+                         "max")
+
+
+def ip_devices(folder):
+    """[(device path, [nets])] of every kit device of the IP instance xip in a run folder."""
     folder = Path(folder)
     cells = netlist.subcircuits((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text())
     nets, model = netlist.top_instance((folder / "run.sp").read_text(), "xip")
     ports = cells[model][0]
-    devices = netlist.kit_devices(cells, model, "xip", dict(zip(ports, nets)))
+    return netlist.kit_devices(cells, model, "xip", dict(zip(ports, nets)))
+
+
+def window_stress(devices, waves, start, stop):
+    """Largest voltage across any of the devices within [start, stop], as (value, device, pair)."""
     time = waves["time"]
-    results = []
-    for start, stop in windows:
-        run = (time >= start) & (time <= stop)
-        nodes = {name[2:-1]: values[run] for name, values in waves.items() if name.startswith("v(")}
-        nodes["0"] = np.zeros(run.sum())
-        results.append(measure.stress(devices, nodes))
-    return results
+    run = (time >= start) & (time <= stop)
+    nodes = {name[2:-1]: values[run] for name, values in waves.items() if name.startswith("v(")}
+    nodes["0"] = np.zeros(run.sum())
+    return measure.stress(devices, nodes)
+
+
+def ip_stress(folder, waves, *windows):
+    """Largest voltage across any kit device of the IP instance xip, one (value, device, pair)
+    for each (start, stop) window; the netlist is read once."""
+    devices = ip_devices(folder)
+    return [window_stress(devices, waves, start, stop) for start, stop in windows]
 
 
 def read_run(folder, corner_temp, raw_name):
@@ -120,8 +134,7 @@ def figures(folder, corner_temp, pin_dbm=None):
             raise RunError(f"the source gives {available:.4g} W available, {pin_dbm} dBm is {rated:.4g} W")
     limiting = pin_dbm is not None and pin_dbm >= LIMITING_DBM
 
-    internal = [(net, 1e3 * abs(measure.drift(time, waves[f"v({net})"], stop))) for net in INTERNAL_NETS]
-    internal_net, internal_drift = measure.worst(internal, "max")
+    internal_net, internal = internal_drift(waves, stop)
 
     flag = measure.window(time, waves["v(flag)"], settled_start, stop)
     balance = (measure.amplitude(time, waves["v(xip.rf_p)"], window_start, stop)
@@ -137,7 +150,7 @@ def figures(folder, corner_temp, pin_dbm=None):
         "ripple_mv": 1e3 * (late.max() - late.min()),
         "flag_ratio": float(np.min(flag / late)),
         "drift_mv": 1e3 * abs(measure.drift(time, vout, stop)),
-        "internal_drift_mv": internal_drift,
+        "internal_drift_mv": internal,
         "internal_drift_net": internal_net,
         "efficiency_pct": 100 * measure.efficiency(mean, load_ohm, available),
         "available_uw": 1e6 * available,

@@ -3,7 +3,7 @@
 import sys
 
 from limitpump import measure
-from limitpump.harvest_post import RunError, ip_stress, main, read_run, trace_value
+from limitpump.harvest_post import RunError, internal_drift, ip_stress, main, read_run, trace_value
 
 SETTLE_BAND_V = 5e-3
 
@@ -19,6 +19,7 @@ def figures(folder, corner_temp, pin_dbm=None):
 
     before = measure.settled_mean(time, vout, step)
     before_drift = measure.drift(time, vout, step)
+    internal_net, internal = internal_drift(waves, step)
     final = measure.settled_mean(time, vout, stop)
     centres, means = measure.period_means(time, vout, step, stop)
     settle = measure.settle_time(centres, means, final, SETTLE_BAND_V)
@@ -29,6 +30,8 @@ def figures(folder, corner_temp, pin_dbm=None):
         "settle_us": 1e6 * settle,
         "before_v": before,
         "before_drift_mv": 1e3 * abs(before_drift),
+        "before_internal_drift_mv": internal,
+        "before_internal_drift_net": internal_net,
         "final_v": final,
         "stress_v": peak,
         "stress_device": f"{device} {pair[0]} {pair[1]}",

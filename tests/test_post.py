@@ -18,7 +18,8 @@ def write_raw(path, table):
 
 def run_folder(tmp_path, stop):
     log = (CASES / "harvest_log_clean.txt").read_text()
-    log += "".join(f"trace {search} {code} temp 27 x 1\n" for search in ("trim", "tune") for code in range(8))
+    log += "".join(f"trace trim {code} temp 27 threshold 0.9\n" for code in range(8))
+    log += "trace tune predicted temp 27 capacitance 1.5e-11 exact 3.1\n"
     log += "trace pre 1 temp 27 level 1.3\n"
     log += "trace code trim 4\ntrace code tune 3\ntrace measured load 100000\ntrace measured start 0\ntrace measured stop 40e-6\n"
     (tmp_path / "run.log").write_text(log)
@@ -37,9 +38,17 @@ def test_short_raw_file_fails(tmp_path):
 
 def test_wrong_search_temperature_fails(tmp_path):
     folder = run_folder(tmp_path, 40e-6)
-    text = (folder / "run.log").read_text().replace("trace tune 5 temp 27", "trace tune 5 temp 0")
+    text = (folder / "run.log").read_text().replace("trace trim 5 temp 27", "trace trim 5 temp 0")
     (folder / "run.log").write_text(text)
-    with pytest.raises(harvest_post.RunError, match="search ran at 0"):
+    with pytest.raises(harvest_post.RunError, match="prediction ran at 0.0 C, not 27.0 C"):
+        harvest_post.figures(folder, 27.0)
+
+
+def test_tune_prediction_at_corner_temperature_fails(tmp_path):
+    folder = run_folder(tmp_path, 40e-6)
+    text = (folder / "run.log").read_text().replace("tune predicted temp 27", "tune predicted temp 70")
+    (folder / "run.log").write_text(text)
+    with pytest.raises(harvest_post.RunError, match="prediction ran at 70.0 C"):
         harvest_post.figures(folder, 27.0)
 
 
