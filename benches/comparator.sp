@@ -51,11 +51,13 @@ echo "rise_offset_medium_mv = $&rise_medium_mv"
 echo "hysteresis_medium_mv = $&hysteresis_medium_mv"
 
 * 0.14 V/us at VDIV, the rail's 0.2 V/us
+* The start-up hold may take the operating point's held state; 12 us releases it.
 alterparam vstart=0.4
 alterparam vpeak=0.8
 alterparam tedge=2.86u
+alterparam tdelay=12u
 reset
-tran 5n 9u
+tran 5n 19u
 let difference = v(vdiv)-v(vref)
 meas tran rise_fast find difference when v(flag)=0.5 rise=1
 meas tran fall_fast find difference when v(flag)=0.5 fall=1
@@ -65,6 +67,7 @@ echo "rise_offset_fast_mv = $&rise_fast_mv"
 echo "hysteresis_fast_mv = $&hysteresis_fast_mv"
 
 * slowest triangle at 0.75 V
+alterparam tdelay=2u
 alterparam vsupply=0.75
 alterparam vbegin=0.75
 alterparam vstart=0.5

@@ -14,11 +14,15 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran tsearch avg v(tc) from=1u to=220u
   let fr = v(flag)/(v(vout)+1e-6)
   meas tran frmax max fr from=50u to=220u
+  meas tran frhold find fr at=40u
   let thr = 99
   if frmax > 0.55
-    meas tran trip when fr=0.5 rise=1 from=40u
-    meas tran vtrip find v(vout) at=trip
-    let thr = vtrip
+    * a code already up at 40 us trips under 0.7 V, and its rise is not sought
+    if frhold < 0.5
+      meas tran trip when fr=0.5 rise=1 from=40u
+      meas tran vtrip find v(vout) at=trip
+      let thr = vtrip
+    end
   end
   echo "trace trim $code temp $&tsearch threshold $&thr"
   if abs(thr-0.875) < abs(best-0.875)

@@ -172,6 +172,23 @@ Leakage at ff_hot
    At L = 0.5 to 1 the PMOS devices leaked 36 nA, and the comparator drew 80 nA. The PMOS
    are 2.5 um long.
 
+Floating TRIM pins
+   Each TRIM pin was only a PMOS switch's gate. Left open, the pins charged through the
+   switches' gate coupling to 0.62 of VOUT, half-closed every switch and read as code 111:
+   the rising threshold moved 55 mV up, to 0.935 V at tt (trim_float on a copy without
+   keepers). A keeper on each pin, an inverter that turns a small pull-up (TRIM2) or
+   pull-down (TRIM0, TRIM1) on only while the pin already sits at that level, holds the
+   untrimmed code 100 with no static current, and a MIM unit on each pin picks the side
+   as VOUT rises from 0 V. A tie overrides it. Open pins now read code 100 and the rise
+   moves by 0 mV (0.8795 V, trim_float, tt).
+
+TUNE picked by trial on links that can only be cut
+   The test flow searched for the code that drives the most current into VOUT held at
+   1.2 V. An uncut die is code 7, and each trial cuts a link for good: trying code 6 on a
+   tt die cuts bit 0 and leaves code 3, its optimum, out of reach. The code is now
+   predicted from one measurement of the uncut die, the capacitance across ANT_P and ANT_N
+   (``benches/tune_predict.sp``), and the links are cut once.
+
 Benches
 -------
 
@@ -225,6 +242,25 @@ A dead bias with a live VREF in the comparator bench
 Trapezoidal integration in the start-up bench
    It left tens of nA of error in the source current for 100 us after the start-up spike,
    and a 1 us ramp at ss_cold read as never started. The bench uses gear.
+
+A step taken before the inputs settled
+   The power step came 30 us into the measured run. The rectifier inputs start at the
+   operating point's v1 and settle through 0.15 MOhm on 77 pF (11.5 us), so at tt, -12 dBm
+   into 1 MOhm, RF_P's period mean still fell by 3.5 mV over the last 5 us before the step
+   (0.762 V against 0.746 V at the end of the run), and at ss_cold it sat 17 mV high. The
+   step now comes at 45 us, and the post script prints the inner nets' drift before it
+   (0.53 mV at tt).
+
+A comparison read as a redirect
+   In the control language ``let pins = (p2 > 0.5)`` stops the deck with 'ambiguous output
+   redirect'. Comparisons inside ``let`` use ``gt`` and ``lt``.
+
+Searches that no figure needed
+   Every whole-circuit bench ran eight 2.5 us TUNE runs at -12 dBm before its own run, and
+   a 25 us precharge pass where the store settles within 2 us. With the code predicted from
+   one small-signal run and a 10 us pass, the harvest at tt reads the same output (1.4406 V)
+   with the precharge 0.008 % off, and 0.47 % at ss_cold. The start from 0 V ran 110 us for
+   starts of 6 to 23 us and now runs 50 us.
 
 Limiter
 -------
