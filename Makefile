@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff harvest pending gmid sweep loads pgtemp layout crossings mismatch long budget clean
+.PHONY: test pytest signoff harvest pending gmid sweep loads pgtemp layout crossings gaps mismatch long budget clean
 
 test: pytest layout signoff
 
@@ -90,6 +90,16 @@ crossings:
 	  > build/crossings/harvest_low.ff_hot.txt 2>&1
 	$(SIGNOFF) sim crossings/limitpump.toml harvest --corner sf_cold --at pin_dbm=-12 --out build/crossings/harvest.sf_cold \
 	  > build/crossings/harvest.sf_cold.txt 2>&1
+
+# the field gap outside CI: the flag's return after a 5 us cut at -12 dBm at the locked
+# corners, and the 0 dBm gaps at the crossings; three benches side by side, each two runs
+GAP_CROSSINGS := ss_cold_low ff_hot_high sf_cold sf_hot fs_cold fs_hot tt_low tt_high
+gaps:
+	mkdir -p build/gaps
+	( for corner in tt ss_cold ff_hot; do echo "signoff/limitpump.toml $$corner -12 100e3 5"; done; \
+	  for corner in $(GAP_CROSSINGS); do echo "crossings/limitpump.toml $$corner 0 1e6 10,30"; done ) | \
+	xargs -P 3 -L 1 sh -c '$(SIGNOFF) sim $$0 field_gap --corner $$1 --at pin_dbm=$$2 --at rload=$$3 --at gap_us=$$4 \
+	  --out build/gaps/$$1.$$2 > build/gaps/$$1.$$2.txt 2>&1'
 
 # 30 mismatch samples of the trimmed detector at each locked corner
 mismatch:

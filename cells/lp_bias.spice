@@ -30,7 +30,9 @@ XMN NBIAS NBIAS GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29
 * MS1 pulls MIRROR down while START is high
 XMS1 MIRROR START GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MS3 holds RUN low against leakage
-XMS3 RUN START GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 20: at sf and 0 C, with the lvt PMOS threshold near 0.66 V, an L 4 device held RUN
+* at 0.18 V until VOUT reached 0.71 V, and the multiplier ran at five times its current.
+XMS3 RUN START GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * four times the mirror's W/L, so it outruns MS3
 XMS2 RUN MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * inverter, quiet once RUN sits at VOUT
@@ -45,4 +47,9 @@ CW2 MIRROR GND 5f
 CW3 NBIAS GND 5f
 CW4 RUN GND 2f
 CW5 SOURCE GND 5f
+
+* line feed-forward, 20 fF
+* CASCODE's charge to ground lets the loop's current droop by a fifth while VOUT falls at
+* 0.15 V/us, and VREF with it, 13 mV at tt and 20 mV at sf and 0 C. This returns it.
+XCC CASCODE VOUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends lp_bias

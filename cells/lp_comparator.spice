@@ -3,8 +3,11 @@
 
 * input pair, weak inversion
 * W/L 0.5 lowers TAIL by 45 mV against 4/2, for D's headroom at 0.75 V, ss and 0 C.
-XM1 X VDIV TAIL GND sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 D VREF TAIL GND sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gate area 4.5 um2: while FLAG is high M1 sits in triode and half its channel charge
+* loads X. At 8 um2 that charge set most of the fall's delay; at 0.5 um2 the hysteresis
+* spread over 30 samples at ss and 0 C was 39 to 74 mV.
+XM1 X VDIV TAIL GND sky130_fd_pr__nfet_01v8_lvt w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM2 D VREF TAIL GND sky130_fd_pr__nfet_01v8_lvt w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * tail, three times I_U
 * 1 um fingers as in the bias's NBIAS diode: wider fingers carry more per um, and a single
 * 6 um device gave five times I_U. Two in series for area. At 2 I_U the flag's fall came
@@ -13,19 +16,24 @@ XM5A TAIL NBIAS T5 GND sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=6 ad=0.87 as=1.16 
 XM5B T5 NBIAS GND GND sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
 
 * PMOS mirror, diode on D
-XM3 D D VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XM4 X D VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* W/L 1 for D's headroom: at sf and 0 C the lvt PMOS threshold is near 0.66 V, and at
+* W/L 0.5 M2 fell into triode below 0.8 V and the fall came late.
+XM3 D D VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XM4 X D VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
-* hysteresis: about 0.57 of the tail sinks from D while X is high
-* The rise then needs VDIV above VREF by about nVt ln(3.6); the fall trips near VDIV = VREF.
+* hysteresis: 0.62 of the tail sinks from D while X is high
+* The rise then needs VDIV above VREF by about nVt ln(4.3); the fall trips near VDIV = VREF.
 * An NMOS ratio holds at every corner; the cross-coupled lvt PMOS loads lost it at fs and
 * 70 C, where their threshold is near 0.15 V and the off device leaks a tenth of the tail.
 * Stacked like M5, for area: this ratio sets the hysteresis spread over mismatch.
-XM6A HS NBIAS H6 GND sky130_fd_pr__nfet_01v8_lvt w=3.4 l=4 nf=4 ad=0.493 as=0.7395 pd=4.56 ps=6.84
-XM6B H6 NBIAS GND GND sky130_fd_pr__nfet_01v8_lvt w=3.4 l=4 nf=4 ad=0.493 as=0.7395 pd=4.56 ps=6.84
+XM6A HS NBIAS H6 GND sky130_fd_pr__nfet_01v8_lvt w=3.72 l=4 nf=4 ad=0.5394 as=0.8091 pd=4.88 ps=7.32
+XM6B H6 NBIAS GND GND sky130_fd_pr__nfet_01v8_lvt w=3.72 l=4 nf=4 ad=0.5394 as=0.8091 pd=4.88 ps=7.32
 * switch, standard threshold
 * Off at X's low level, near TAIL; an lvt switch leaked there at ff and 70 C.
 XM7 D X HS GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the same current into the tail while FLAG is high
+* It leaves the falling trip where it is and slews X faster on a discharge.
+XM7B TAIL FLAG HS GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output inverter, small gates on X
 XM8 FLAG X PU VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
