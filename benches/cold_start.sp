@@ -7,6 +7,9 @@ LimitPump cold start from 0 V
 .include board.sp
 .include search.sp
 
+* run length: the slowest start, FLAG at -15 dBm, takes 36 us at ss_cold
+VTS runlength 0 {(pin_dbm<-13.5)*70e-6+(pin_dbm>=-13.5)*40e-6}
+
 .control
 set num_threads=1
 
@@ -14,11 +17,15 @@ let tcorner = 0
 let best = 99
 let trimcode = 4
 let tunecode = 0
+let tstop = 70e-6
+let tlast = 68e-6
 let cuncut = 0
 let ttune = 0
 
 tran 1n 2n
 let tcorner = v(tc)[0]
+let tstop = v(runlength)[0]
+let tlast = tstop - 1.991e-6
 destroy all
 
 * the corner's own codes, as the harvest bench finds them
@@ -26,16 +33,16 @@ destroy all
 .include tune_predict.sp
 
 * start: store, pump, tank and detector at 0 V, hold open
-* 50 us covers the slowest start with twice its time; a start slower than the run prints
-* 1000 us and fails, though the rows allow 100 us.
+* 70 us at -15 dBm and 40 us at -12 dBm cover the slowest starts with about twice their
+* time; a start slower than the run prints 1000 us and fails, though the rows allow 100 us.
 alterparam rfmode=1
 alterparam rhold=1e15
 alterparam icmode=2
 reset
 option temp=$&tcorner
 save v(VOUT) v(FLAG) v(tc) v(XIP.RF_P) v(XIP.RF_N) @m.xip.xlim.xsh.msky130_fd_pr__nfet_01v8_lvt[id] @m.xip.xlim.xsh2.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 1n 50u 0 0.35n
-meas tran tstart avg v(tc) from=1u to=50u
+tran 1n $&tstop 0 0.35n
+meas tran tstart avg v(tc) from=1u to=$&tstop
 echo "trace start temp $&tstart"
 
 * time to 1.0 V
@@ -56,7 +63,7 @@ let flag_vout_v = 0
 if vpeak > 0.1
   meas tran tlow when v(VOUT)=0.1 rise=1
   meas tran halflow find half at=tlow
-  meas tran halfmax max half from=tlow to=50u
+  meas tran halfmax max half from=tlow to=$&tstop
   if halflow > 0
     let flag_us = tlow*1e6
     let flag_vout_v = 0.1
@@ -83,7 +90,7 @@ let shunt_rms_ua = sqrt(shuntsquare)*1e6
 echo "shunt_power_uw = $&shunt_power_uw"
 echo "shunt_rms_ua = $&shunt_rms_ua"
 
-meas tran vend avg v(VOUT) from=48.009u to=50u
+meas tran vend avg v(VOUT) from=$&tlast to=$&tstop
 echo "end_vout_v = $&vend"
 .endc
 .end

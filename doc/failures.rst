@@ -172,6 +172,49 @@ Leakage at ff_hot
    At L = 0.5 to 1 the PMOS devices leaked 36 nA, and the comparator drew 80 nA. The PMOS
    are 2.5 um long.
 
+False power-bad on a field return
+   The start-up hold's node HOLD sat on a 0.8 pF MIM to VOUT. When the carrier returned
+   after a 10 us gap at 0 dBm, the output rose from 1.04 to 1.61 V within 0.5 us, HOLD
+   followed to 0.53 V, and its pull-down held FLAG at 0 V for 2 us with the output over
+   1.5 V (field_gap, tt). The hold is now driven: a node released by VREF through two long
+   standard-threshold devices, a delay node charged by 0.2 I_U and reset at once, and an
+   inverter that drives HOLD. Only the release node sees VOUT, through 32 fF. The lowest
+   FLAG over VOUT through that gap now reads 0.96 (tt).
+
+Flag that fell 300 mV late
+   On the discharge of a 100 kOhm load after the carrier is cut (tau 5 us) FLAG fell
+   through half of VOUT at 0.49 V at tt, where the slow ramp puts the falling threshold at
+   0.80 V. The pull-down and the latch ran on the starving bias, and the falling VOUT drove
+   HOLD under ground. Three causes were left once the latch was rebuilt: the input device
+   on VDIV sits in triode while FLAG is high and puts 25 fF of channel charge on X; VREF
+   drooped 13 mV at tt and 20 mV at sf and 0 C during the fall, because the bias's
+   cascode node holds charge to ground; and at sf and 0 C the W/L 0.5 mirror left the
+   other input device in triode. A smaller input pair, a W/L 1 mirror, 20 fF from the
+   bias's cascode node to VOUT, and the hysteresis current steered into the tail while
+   FLAG is high bring the fall to 0.766 to 0.807 V at the seven corners and crossings
+   run (pg_events, schematic). Tried first: the tail boost alone (+5 mV), a smaller mirror (+3 mV), a
+   0.5/1 or 1/2 input pair (hysteresis under 40 mV in 30 samples at ss_cold), a W/L 2
+   mirror (44 mV at ss_cold, 101 mV at ff_hot_high), 500 fF on VREF (the bias did not
+   start at sf_cold), 100 fF from MIRROR to VOUT (2.5 mV).
+
+Hysteresis lost at fs and 70 C
+   At fs and 70 C the lvt PMOS threshold falls to about 0.15 V. The off device of the
+   cross-coupled PMOS loads leaked a tenth of the tail, which pulled the two trips together
+   (22 mV of hysteresis), and the off pull-up leaked 2 nA into FLAG, which its hold
+   pull-down could not outrun below 0.28 V of VOUT (early flag 0.90). The hysteresis now
+   comes from an NMOS current ratio switched by a standard-threshold device, and the
+   pull-up has a 4 um series PMOS that is off during the hold. Lighter PMOS loads
+   (L 5 to 10) failed at ss and 0.8 V; an lvt hysteresis switch leaked at ff_hot (27 mV);
+   a PMOS switch gated by FLAG had no headroom at ss_cold (6 mV).
+
+Early flag at sf and 0 C
+   With the new comparator sf at 0 C read an early flag of 1.00. The bias's start-up
+   latch (MS3, L 4) held RUN at 0.18 V until VOUT reached 0.71 V, so MS1 kept MIRROR low
+   and the multiplier ran at five times its current (VREF 0.68 V, tail 182 nA). That tail
+   pulled the mirror's diode node near ground, and the early VREF released the hold. With
+   MS3 at L 20 the latch releases at 0.63 V with VREF under 0.25 V, and the early flag reads
+   0.067.
+
 Floating TRIM pins
    Each TRIM pin was only a PMOS switch's gate. Left open, the pins charged through the
    switches' gate coupling to 0.62 of VOUT, half-closed every switch and read as code 111:
@@ -260,7 +303,7 @@ Searches that no figure needed
    a 25 us precharge pass where the store settles within 2 us. With the code predicted from
    one small-signal run and a 10 us pass, the harvest at tt reads the same output (1.4406 V)
    with the precharge 0.008 % off, and 0.47 % at ss_cold. The start from 0 V ran 110 us for
-   starts of 6 to 23 us and now runs 50 us.
+   starts of 6 to 36 us and now runs 70 us at -15 dBm and 40 us at -12 dBm.
 
 Limiter
 -------
