@@ -30,6 +30,7 @@ alterparam vpre=$&vpre
 reset
 option temp=$&tcorner
 save all @m.xip.xlim.xsh.msky130_fd_pr__nfet_01v8_lvt[id] @m.xip.xlim.xsh2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xip.xlim.xm1.msky130_fd_pr__nfet_01v8[id]
+save @m.xip.xlim.xsw.msky130_fd_pr__nfet_01v8[id] @m.xip.xlim.xpp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xip.xlim.xpn.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 1n 40u 0 0.35n
 
 * powers in uW over the last 27 carrier periods
@@ -41,6 +42,8 @@ let pin = v(ant_p)*(v(lpr)-v(ant_p))/rind + v(ant_n)*(v(lnr)-v(ant_n))/rind
 let pbank = (v(xip.xvbn.x0)^2 + v(xip.xvbn.y0)^2 + v(xip.xvbn.x1)^2 + v(xip.xvbn.y1)^2 + v(xip.xvbn.x2)^2 + v(xip.xvbn.y2)^2)/1e6
 let pret = ((v(xip.rf_p)-v(xip.xrect.v1))^2 + (v(xip.rf_n)-v(xip.xrect.v1))^2)/150e3
 let pshunt = (@m.xip.xlim.xsh.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xip.xlim.xsh2.msky130_fd_pr__nfet_01v8_lvt[id])*(v(xip.rf_p)-v(xip.rf_n))
+* swing clamp: its shunt, and its peak diodes, whose current ends in the bleed of H
+let pswing = @m.xip.xlim.xsw.msky130_fd_pr__nfet_01v8[id]*(v(xip.rf_p)-v(xip.rf_n)) + @m.xip.xlim.xpp.msky130_fd_pr__nfet_01v8_lvt[id]*v(xip.rf_p) + @m.xip.xlim.xpn.msky130_fd_pr__nfet_01v8_lvt[id]*v(xip.rf_n)
 let pclamp = @m.xip.xlim.xm1.msky130_fd_pr__nfet_01v8[id]*v(vout)
 let pload = v(vout)^2/loadohm
 meas tran inductors_uw avg pind from=38.009u to=40u
@@ -48,6 +51,7 @@ meas tran into_ip_uw avg pin from=38.009u to=40u
 meas tran bank_uw avg pbank from=38.009u to=40u
 meas tran returns_uw avg pret from=38.009u to=40u
 meas tran shunt_uw avg pshunt from=38.009u to=40u
+meas tran swing_uw avg pswing from=38.009u to=40u
 meas tran clamp_uw avg pclamp from=38.009u to=40u
 meas tran load_uw avg pload from=38.009u to=40u
 meas tran vout_v avg v(vout) from=38.009u to=40u
@@ -58,10 +62,11 @@ let into_ip_uw = into_ip_uw*scale
 let bank_uw = bank_uw*scale
 let returns_uw = returns_uw*scale
 let shunt_uw = shunt_uw*scale
+let swing_uw = swing_uw*scale
 let clamp_uw = clamp_uw*scale
 let load_uw = load_uw*scale
 let reflected_uw = available_uw - inductors_uw - into_ip_uw
-let rest_uw = into_ip_uw - bank_uw - returns_uw - shunt_uw - clamp_uw - load_uw
+let rest_uw = into_ip_uw - bank_uw - returns_uw - shunt_uw - swing_uw - clamp_uw - load_uw
 echo "available_uw = $&available_uw"
 echo "inductors_uw = $&inductors_uw"
 echo "reflected_uw = $&reflected_uw"
@@ -69,6 +74,7 @@ echo "into_ip_uw = $&into_ip_uw"
 echo "bank_uw = $&bank_uw"
 echo "returns_uw = $&returns_uw"
 echo "shunt_uw = $&shunt_uw"
+echo "swing_clamp_uw = $&swing_uw"
 echo "clamp_uw = $&clamp_uw"
 echo "load_uw = $&load_uw"
 echo "pump_and_detector_uw = $&rest_uw"

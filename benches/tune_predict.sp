@@ -5,7 +5,7 @@
 * the one whose tank capacitance meets that of a typical die at code 3:
 *   cuncut - m cstep (7 - code) = cnominal - 4 cstep
 * cnominal and cstep are those of the typical die (tune_rule bench, tt).
-let cnominal = 15.476e-12
+let cnominal = 15.510e-12
 let cstep = 0.6095e-12
 alterparam rfmode=0
 alterparam rhold=1
