@@ -72,8 +72,8 @@ layout:
 	$(PYTHON) layout/lp_rectifier.py
 
 # each block's shortest bench at the crossings of crossings/limitpump.toml, outside CI,
-# then the start from 0 V at -15 dBm there; results in build/crossings/*.txt, summarised
-# in doc/crossings.rst. Two runs side by side.
+# then the start from 0 V at -12 and -15 dBm there; results in build/crossings/*.txt, summarised
+# in doc/crossings.rst. Four starts side by side.
 CROSSINGS := ss_cold_low ff_hot_high tt_low tt_high sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := limiter bias_start pg_threshold tune_rule trim_float
 crossings:
@@ -84,8 +84,8 @@ crossings:
 	      > build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
 	  done; \
 	done
-	printf '%s\n' $(CROSSINGS) | xargs -P 2 -I{} sh -c '$(SIGNOFF) sim crossings/limitpump.toml cold_start \
-	  --corner {} --at pin_dbm=-15 --at rload=100e3 --out build/crossings/cold_start.{} > build/crossings/cold_start.{}.txt 2>&1'
+	printf '%s\n' $(CROSSINGS) | xargs -P 4 -I{} sh -c '$(SIGNOFF) sim crossings/limitpump.toml cold_start \
+	  --corner {} --out build/crossings/cold_start.{} > build/crossings/cold_start.{}.txt 2>&1'
 	$(SIGNOFF) sim crossings/limitpump.toml harvest --corner ff_hot --at pin_dbm=-15 --out build/crossings/harvest_low.ff_hot \
 	  > build/crossings/harvest_low.ff_hot.txt 2>&1
 	$(SIGNOFF) sim crossings/limitpump.toml harvest --corner sf_cold --at pin_dbm=-12 --out build/crossings/harvest.sf_cold \

@@ -13,6 +13,10 @@ Xinv flag 0 0 vout vout flagb sky130_fd_sc_hd__inv_1
 Cinv flagb 0 5f
 * gear: trapezoidal rings in the source current after the start-up spike
 .option method=gear
+* 10 TOhm from each node: at 0 V every device is off, and the operating point was
+* singular and fell back to ngspice's transient start. The running state took gmin
+* stepping at some crossings with the default Newton limit.
+.options itl1=10000 rshunt=1e13
 .nodeset v(vref)=0.6 v(xdut.mirror)=0.55 v(xdut.cascode)=0.24 v(xdut.source)=0.11 v(xdut.run)=1.0 v(xdut.start)=0 v(nbias)=0.4
 
 .control

@@ -29,7 +29,9 @@ RRD1 TRIM1 0 {1+trim1*1e12}
 RRU2 TRIM2 VOUT {1+(1-trim2)*1e12}
 RRD2 TRIM2 0 {1+trim2*1e12}
 BT tc 0 V=temper
-.options itl1=1000
+* 10 TOhm from each node: at 0 V every device is off, and the operating point was
+* singular and fell back to ngspice's transient start
+.options itl1=1000 rshunt=1e13
 
 .control
 set num_threads=1

@@ -6,7 +6,9 @@ XD VOUT VDIV 0 0 VOUT 0 lp_divider
 XC VOUT VDIV VREF NBIAS FLAG 0 lp_comparator
 XINV FLAG 0 0 VOUT VOUT FLAGB sky130_fd_sc_hd__inv_1
 CINV FLAGB 0 5f
-.options itl1=1000
+* 10 TOhm from each node: at 0 V every device is off, and the operating point was
+* singular and fell back to ngspice's transient start
+.options itl1=1000 rshunt=1e13
 
 .control
 set num_threads=1

@@ -13,7 +13,9 @@ VSENSE rail VOUT 0
 XIP ANT_P ANT_N VOUT FLAG 0 0 VOUT 0 lp_harvester
 XINV FLAG 0 0 rail rail FLAGB sky130_fd_sc_hd__inv_1
 CINV FLAGB 0 5f
-.options itl1=1000
+* 10 TOhm from each node: at 0 V every device is off, and the operating point was
+* singular and fell back to ngspice's transient start
+.options itl1=1000 rshunt=1e13
 
 .control
 set num_threads=1

@@ -21,7 +21,9 @@ RRU1 TRIM1 VOUT {1+(1-trim1)*1e12+(1-tied)*1e15}
 RRD1 TRIM1 0 {1+trim1*1e12+(1-tied)*1e15}
 RRU2 TRIM2 VOUT {1+(1-trim2)*1e12+(1-tied)*1e15}
 RRD2 TRIM2 0 {1+trim2*1e12+(1-tied)*1e15}
-.options itl1=1000
+* 10 TOhm from each node: at 0 V every device is off, and the operating point was
+* singular and fell back to ngspice's transient start
+.options itl1=1000 rshunt=1e13
 
 .control
 set num_threads=1

@@ -7,8 +7,9 @@ their crossings, which ``crossings/limitpump.toml`` adds as corners of its own: 
 with low passives (ss_cold_low), ff at 70 C with high passives (ff_hot_high), tt with low
 and with high passives (tt_low, tt_high), and sf and fs at 0 C and 70 C. Each bench finds
 its own TUNE and TRIM codes at 27 C for its process and passives, as the locked corners
-do. ``make crossings`` runs each block's shortest bench there, outside CI; every figure
-below is from the schematic.
+do (TUNE by the datasheet's prediction). ``make crossings`` runs each block's shortest bench
+there and the start from 0 V, and ``make gaps`` the field gaps, outside CI. The block
+benches run the schematic; the whole-circuit runs hold the extracted rectifier core.
 
 Limiter
 -------
@@ -70,7 +71,9 @@ the current at 1.0 V.
      - 87
 
 sf_hot has the lowest onset. A stack of 12/4 on 1 MOhm, tried for the power step, put it at
-1.095 V, under the row; the 8/4 stack in the cell keeps 32 mV above it.
+1.095 V, under the row; the 8/4 stack in the cell keeps 32 mV above it. The swing clamp
+added for field gaps has no DC path from VOUT, and the table was rerun with it in the cell
+(``make crossings``): every figure is unchanged.
 
 Bias start-up
 -------------
@@ -78,6 +81,7 @@ Bias start-up
 ``signoff sim crossings/limitpump.toml bias_start --corner C``, with the bias loaded by the
 comparator and the divider: the time after the output passes 0.8 V at which the
 multiplier's current last enters its final +-10 % band (bias_startup asks at most 20 us).
+The locked corners are from ``signoff run`` (tt 8.56 us, ss_cold 8.37 us, ff_hot 9.01 us).
 
 .. list-table::
    :header-rows: 1
@@ -87,37 +91,42 @@ multiplier's current last enters its final +-10 % band (bias_startup asks at mos
      - Running current (nA)
      - VREF (V)
    * - ss_cold_low
-     - 1.34
+     - 8.17
      - 76.6
      - 0.673
    * - ff_hot_high
-     - 5.74
+     - 9.11
      - 50.8
      - 0.539
    * - tt_low
-     - 1.45
+     - 8.51
      - 74.5
      - 0.626
    * - tt_high
-     - 6.15
+     - 8.81
      - 49.0
      - 0.587
    * - sf_cold
-     - 5.82
+     - 5.32
      - 54.0
      - 0.571
    * - sf_hot
-     - 4.89
+     - 4.61
      - 64.6
      - 0.565
    * - fs_cold
-     - 1.70
+     - 11.44
      - 55.4
      - 0.641
    * - fs_hot
-     - 1.62
+     - 12.54
      - 69.9
      - 0.638
+
+Since the start-up latch's device grew to L 20 and the comparator was rebuilt, the starts
+at ss, tt and fs take 2.7 to 10.9 us longer than in the table's first run, and those at sf
+about the same; which of the two changes costs the time was not run apart. fs_hot's
+12.5 us is the longest, under the 20 us of the row.
 
 Power-good detector
 -------------------
@@ -125,7 +134,8 @@ Power-good detector
 ``signoff sim crossings/limitpump.toml pg_threshold --corner C``: the code the search
 picks, its threshold at 27 C, and at the corner's temperature the rise (0.80 to 0.95 V),
 the hysteresis (at least 40 mV), the highest flag over output on the ramps from 0 V (at
-most 0.25), and the divider's lag behind k VOUT on the 0.2 V/us ramp.
+most 0.25), and the divider's lag behind k VOUT on the 0.2 V/us ramp. The locked corners
+are from ``signoff run``, the crossings from ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -138,91 +148,92 @@ most 0.25), and the divider's lag behind k VOUT on the 0.2 V/us ramp.
      - Early flag
      - Lag (mV)
    * - tt
-     - 100
-     - 0.8795
-     - 0.8795
-     - 81.6
-     - 0.112
-     - 29.0
-   * - ss_cold
      - 010
-     - 0.8692
-     - 0.8718
-     - 82.2
-     - 0.099
-     - 37.9
+     - 0.8711
+     - 0.8711
+     - 68.1
+     - 0.085
+     - 12.1
+   * - ss_cold
+     - 001
+     - 0.8769
+     - 0.8730
+     - 57.5
+     - 0.064
+     - 44.8
    * - ff_hot
-     - 101
-     - 0.8672
-     - 0.8520
-     - 49.0
-     - 0.194
-     - 27.4
+     - 011
+     - 0.8724
+     - 0.8816
+     - 84.4
+     - 0.122
+     - 8.6
    * - ss_cold_low
      - 000
-     - 0.8674
-     - 0.8645
-     - 73.3
-     - 0.122
-     - 64.9
+     - 0.9050
+     - 0.8955
+     - 57.1
+     - 0.076
+     - 63.4
    * - ff_hot_high
-     - 111
-     - 0.8649
-     - 0.8386
-     - 46.7
-     - 0.168
-     - 18.3
-   * - tt_low
-     - 011
-     - 0.8842
-     - 0.8842
-     - 78.2
-     - 0.124
-     - 36.7
-   * - tt_high
      - 101
-     - 0.8830
-     - 0.8830
-     - 85.7
-     - 0.101
-     - 23.5
+     - 0.8754
+     - 0.8780
+     - 89.3
+     - 0.104
+     - 15.1
+   * - tt_low
+     - 001
+     - 0.8727
+     - 0.8727
+     - 66.3
+     - 0.092
+     - 16.2
+   * - tt_high
+     - 011
+     - 0.8770
+     - 0.8770
+     - 70.4
+     - 0.078
+     - 7.2
    * - sf_cold
-     - 110
-     - 0.8835
-     - 0.8869
-     - 94.6
-     - 0.118
-     - 28.4
+     - 100
+     - 0.8767
+     - 0.8736
+     - 69.5
+     - 0.067
+     - 19.6
    * - sf_hot
-     - 110
-     - 0.8835
-     - 0.8793
-     - 104.7
-     - 0.120
-     - 27.9
+     - 100
+     - 0.8767
+     - 0.8839
+     - 83.1
+     - 0.067
+     - 12.4
    * - fs_cold
-     - 010
-     - 0.8644
-     - 0.8718
-     - 60.2
-     - 0.203
-     - 31.8
+     - 001
+     - 0.8904
+     - 0.8860
+     - 59.9
+     - 0.143
+     - 6.0
    * - fs_hot
-     - 010
-     - 0.8644
-     - 0.8448
-     - 22.1
-     - 0.900
-     - 27.4
+     - 001
+     - 0.8904
+     - 0.9026
+     - 77.5
+     - 0.163
+     - 4.7
 
-Every crossing trims within 11 mV of 0.875 V at 27 C. fs_hot misses the hysteresis and
-early-flag rows, as it did before the divider moved its trim to the VOUT end (23.9 mV,
-0.900); its cause, in the comparator or the bias, is not found yet and stands in
-``signoff/pending``. The lag column is mostly the comparator's input kicked as the bias
-starts; on the divider alone it is -1.8 to +2.2 mV at the chosen codes.
+Every corner and crossing meets the three rows. fs_hot, which read 22.1 mV and an early flag
+of 0.90 with the first comparator, now reads 77.5 mV and 0.163: the hysteresis is an NMOS
+current ratio switched by a standard-threshold device, and the pull-up has a series PMOS
+that is off during the start-up hold (``doc/failures.rst``). ss_cold_low sits at the bottom
+of the trim range, 30 mV over 0.875 V at 27 C. The lag column is mostly the comparator's
+input kicked as the bias starts.
 
-Mismatch, 30 fixed-seed samples of ``pg_threshold`` with each corner's own code, from a
-scratch configuration that gives the three rows ``samples = 30``:
+Mismatch, 30 fixed-seed samples of ``pg_threshold`` with each sample's own code (``make
+mismatch``, ``crossings/mismatch.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -232,67 +243,254 @@ scratch configuration that gives the three rows ``samples = 30``:
      - Rise (V)
      - Worst hysteresis (mV)
      - Worst early flag
+   * - tt
+     - 010 x21, 011 x6, 001 x3
+     - 0.8605 to 0.8849
+     - 58.3
+     - 0.103
    * - ss_cold
-     - 010 x22, 011 x7, 001 x1
-     - 0.8635 to 0.8903
-     - 64.2
-     - 0.099
+     - 001 x24, 000 x3, 010 x3
+     - 0.8571 to 0.8856
+     - 46.5
+     - 0.078
    * - ff_hot
-     - 101 x19, 110 x9, 111 x1, 100 x1
-     - 0.8457 to 0.8706
-     - 34.9
-     - 0.234
+     - 011 x21, 100 x6, 010 x3
+     - 0.8712 to 0.8962
+     - 72.4
+     - 0.138
 
-One ff_hot sample has 34.9 mV of hysteresis (mean 50.1 mV, sigma 5.4 mV), under the 40 mV
-of the nominal row; it stands in ``signoff/pending``. The untrimmed sigma at tt
-(``pg_untrimmed``, 30 samples) is 11.9 mV.
+The worst sample keeps 6.5 mV over 40 mV at ss_cold. The untrimmed sigma at tt
+(``pg_untrimmed``, 30 samples, signoff run) is 14.5 mV.
+
+TUNE prediction and TRIM pins
+-----------------------------
+
+``signoff sim crossings/limitpump.toml tune_rule --corner C`` predicts the TUNE code from the
+uncut die's capacitance across ANT_P and ANT_N at 27 C (the datasheet's rule) and compares
+it with a search of the eight codes for the most current into VOUT held at 1.2 V.
+``trim_float`` leaves the TRIM pins open and reads the code they settle to and the shift of
+the rising threshold against code 100 tied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C7 uncut (pF)
+     - Step (pF)
+     - Predicted
+     - Searched
+     - Open pins read
+     - Shift (mV)
+   * - tt
+     - 15.51
+     - 0.610
+     - 3
+     - 3
+     - 100
+     - 0.00
+   * - ss_cold
+     - 17.55
+     - 0.692
+     - 1
+     - 1
+     - 100
+     - 0.00
+   * - ff_hot
+     - 13.62
+     - 0.533
+     - 6
+     - 6
+     - 100
+     - 0.00
+   * - ss_cold_low
+     - 13.65
+     - 0.533
+     - 6
+     - 6
+     - 100
+     - 0.00
+   * - ff_hot_high
+     - 17.52
+     - 0.692
+     - 1
+     - 1
+     - 100
+     - 0.00
+   * - tt_low
+     - 13.63
+     - 0.533
+     - 6
+     - 6
+     - 100
+     - 0.00
+   * - tt_high
+     - 17.53
+     - 0.692
+     - 1
+     - 1
+     - 100
+     - 0.00
+   * - sf_cold, sf_hot
+     - 15.47
+     - 0.610
+     - 3
+     - 3
+     - 100
+     - 0.00
+   * - fs_cold, fs_hot
+     - 15.55
+     - 0.610
+     - 3
+     - 3
+     - 100
+     - 0.00, 0.03
 
 Whole circuit
 -------------
 
-The rectifier, the tank and the store have no bench shorter than the whole circuit at the
-crossings, so they are run there: the harvest bench at -12 dBm into 100 kOhm, ``signoff sim crossings/limitpump.toml harvest
---corner C --at pin_dbm=-12 --at rload=100e3``, at the crossings that move the tank and the
-pump most, and at -15 dBm at ff_hot (``signoff sim signoff/limitpump.toml harvest --corner
-ff_hot``). The rectifier core is the schematic in the first two runs, made before the drawn
-core entered the configuration, and the extracted core in the sf_cold run.
+The rectifier, the tank and the store have no bench shorter than the whole circuit, so the
+whole circuit runs at the crossings too, with the extracted core and each crossing's own
+predicted TUNE and searched TRIM codes.
+
+Start from 0 V into 100 kOhm, ``signoff sim crossings/limitpump.toml cold_start --corner C``
+(``make crossings``): the time until the output first reaches 1.0 V at -12 dBm (cold_start,
+at most 100 us), and at -15 dBm the time until FLAG first rises through half of the output
+and the output then (cold_start_low_power, at most 100 us; cold_start_flag, at least
+0.80 V). With the output at 0.1 V, FLAG stood under half of it in every run, so no
+crossing flags early.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.0 V at -12 dBm (us)
+     - FLAG at -15 dBm (us)
+     - Output at FLAG, -15 dBm (V)
+     - Output at FLAG, -12 dBm (V)
+   * - ss_cold_low
+     - 5.49
+     - 25.8
+     - 0.940
+     - 1.492
+   * - ff_hot_high
+     - 12.83
+     - 44.9
+     - 1.100
+     - 1.244
+   * - tt_low
+     - 6.23
+     - 23.1
+     - 0.997
+     - 1.420
+   * - tt_high
+     - 8.70
+     - 36.2
+     - 1.052
+     - 1.429
+   * - sf_cold
+     - 8.33
+     - 28.5
+     - 0.910
+     - 1.321
+   * - sf_hot
+     - 10.61
+     - 26.3
+     - 0.963
+     - 1.195
+   * - fs_cold
+     - 6.26
+     - 37.6
+     - 1.024
+     - 1.544
+   * - fs_hot
+     - 7.56
+     - 42.8
+     - 1.104
+     - 1.394
+
+At -15 dBm the output of ss_cold_low and sf_cold settles under 1.0 V (0.970 and 0.910 V at
+the end of the run); no row asks 1.0 V there.
+
+Field gaps at 0 dBm into 1 MOhm, ``signoff sim crossings/limitpump.toml field_gap --corner
+C --at pin_dbm=0 --at rload=1e6 --at gap_us=10,30`` (``make gaps``): the highest output
+after the return (gap_limited, at most 1.8 V), the largest voltage across any device from
+the cut to 20 us after the return (gap_stress, at most 1.98 V), the lowest FLAG over
+output through the 10 us gap (at least 0.9), and the output where FLAG falls when the
+30 us gap takes the output under the falling threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crest, 10 / 30 us (V)
+     - Stress, 10 / 30 us (V)
+     - Lowest FLAG / VOUT, 10 us
+     - FLAG falls, 30 us (V)
+   * - ss_cold_low
+     - 1.752 / 1.761
+     - 1.816 / 1.830
+     - 0.970
+     - 0.830
+   * - ff_hot_high
+     - 1.371 / 1.374
+     - 1.544 / 1.515
+     - 0.966
+     - 0.784
+   * - tt_low
+     - 1.595 / 1.603
+     - 1.724 / 1.721
+     - 0.968
+     - 0.799
+   * - tt_high
+     - 1.576 / 1.595
+     - 1.677 / 1.670
+     - 0.970
+     - 0.801
+   * - sf_cold
+     - 1.571 / 1.585
+     - 1.657 / 1.649
+     - 0.970
+     - 0.793
+   * - sf_hot
+     - 1.373 / 1.392
+     - 1.580 / 1.541
+     - 0.941
+     - 0.795
+   * - fs_cold
+     - 1.740 / 1.746
+     - 1.775 / 1.822
+     - 0.980
+     - 0.820
+   * - fs_hot
+     - 1.559 / 1.550
+     - 1.710 / 1.672
+     - 0.970
+     - 0.819
+
+ss_cold_low reads the highest crest and stress of all the corners and crossings.
+
+The harvest at two more points, ``signoff sim crossings/limitpump.toml harvest``, extracted
+core:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, input
      - TUNE, TRIM
-     - Output (V)
+     - Output, lowest (V)
      - Flag over output
      - Inner drift (mV)
-     - Core
-   * - ss_cold_low, -12 dBm
-     - 7, 000
-     - 1.538
-     - 0.994
-     - 0.68
-     - schematic
-   * - ff_hot_high, -12 dBm
-     - 1, 111
-     - 1.252
-     - 0.991
-     - 0.59
-     - schematic
-   * - sf_cold, -12 dBm
-     - 3, 110
-     - 1.408
-     - 0.994
-     - 3.64
-     - extracted
-   * - ff_hot, -15 dBm
-     - 6, 101
-     - 1.099
-     - 0.991
-     - 0.20
-     - schematic
+   * - ff_hot, -15 dBm, 100 kOhm
+     - 6, 011
+     - 1.101
+     - 0.997
+     - 0.22
+   * - sf_cold, -12 dBm, 100 kOhm
+     - 3, 100
+     - 1.417
+     - 0.997
+     - 2.35
 
-ss_cold_low and ff_hot_high pick the two ends of the TUNE range, so the bank just spans the
-MIM corners with the transistor corners crossed. At sf_cold every operating point of the
-searches converged without gmin stepping, which the first circuit's TUNE switches needed
-there. The start from 0 V at -15 dBm at ff_hot is a locked row (``cold_start_low_power``)
-and stands in the README's results.
+The -15 dBm point at ff_hot is the low end of the input range at the corner with the
+lowest output; the start from 0 V there is a locked row (``cold_start_low_power``) and
+stands in the README's results.

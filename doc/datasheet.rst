@@ -40,7 +40,7 @@ Block diagram
    source                          |   C_B, linked      2 stages           |
    (balanced) - L/2, Q 30 -> ANT_N -+-- bank, C_D --RF_N-->                  +-- lp_storage 50 pF
                                    |                                        +-- lp_limiter (clamp,
-                                   |                                        |   RF shunt)
+                                   |                                        |   RF shunt, swing clamp)
                                    |   VOUT -- lp_bias ---- VREF, NBIAS ----+
                                    |   VOUT -- lp_divider -- VDIV --> lp_comparator --> FLAG
                                    |            TRIM[2:0]
@@ -67,32 +67,52 @@ Pins
        sky130_fd_sc_hd inverter supplied from VOUT
    * - TRIM0, TRIM1, TRIM2
      - static in
-     - Power-good trim, each tied to VOUT (1) or GND (0); code 100 is untrimmed
+     - Power-good trim, each tied to VOUT (1) or GND (0); code 100 is untrimmed, and
+       open pins hold it
    * - GND
      - ground
      - Substrate and return
 
 TUNE has no pins: each of the three bank steps of lp_vbn is closed by a metal link, cut by
-laser at wafer test. Both codes are chosen at wafer test, at 27 C, for each die: TUNE as
-the code that drives the most current into VOUT held at 1.2 V at -12 dBm, TRIM as the code
-whose rising threshold lies nearest 0.875 V. The codes that the benches' own searches pick
-at each process corner (``signoff run``, harvest bench):
+laser at wafer test. An uncut die is code 7, and the cells' default is the uncut die. Both
+codes are chosen at wafer test, at 27 C, for each die.
+
+TUNE is predicted from one measurement of the uncut die, since a link once cut stays cut
+and the code can't be found by trial. With VOUT held at 1.2 V, no carrier and the links
+closed, wafer test measures the capacitance C7 across ANT_P and ANT_N at 13.56 MHz
+(the imaginary part of the port's admittance over omega), and cuts the links once for
+
+   code = round(7 - (C7 - C7typ + 4 s) / (s C7 / C7typ)), clipped to 0 to 7,
+
+with C7typ = 15.51 pF and s = 0.6095 pF, the uncut capacitance and the step of a typical
+die (tt, ``tune_rule``). The rule is the code whose tank capacitance meets that of a
+typical die at code 3; each step scales with the die's own MIM. At the three corners and
+the eight crossings it gives the code that drives the most current into VOUT held at
+1.2 V at -12 dBm (row tune_predicted, ``doc/crossings.rst``), and every whole-circuit
+bench runs with it.
+
+TRIM is the code whose rising threshold lies nearest 0.875 V. Each TRIM pin has a keeper
+and a MIM unit that hold the untrimmed code 100 when it is left open; a tie overrides it.
 
 .. list-table::
    :header-rows: 1
 
    * - Process corner
+     - C7 (pF)
      - TUNE code (links left closed)
      - TRIM code (pins at VOUT)
    * - tt
+     - 15.51
      - 3 (steps 0 and 1)
-     - 100 (TRIM2)
-   * - ss, high R and C
-     - 1 (step 0)
      - 010 (TRIM1)
+   * - ss, high R and C
+     - 17.55
+     - 1 (step 0)
+     - 001 (TRIM0)
    * - ff, low R and C
+     - 13.61
      - 6 (steps 1 and 2)
-     - 101 (TRIM2, TRIM0)
+     - 011 (TRIM1, TRIM0)
 
 Operating conditions
 --------------------
@@ -132,107 +152,128 @@ signoff/limitpump.toml``; bench names are its benches.
      - Source (run)
    * - Output, lowest over the last 5 us
      - 
-     - 1.267
+     - 1.264
      - 1.441
-     - 1.555
+     - 1.554
      - V
      - extracted (signoff, harvest)
    * - Output, mean
      - 
-     - 1.275
+     - 1.272
      - 1.446
-     - 1.559
+     - 1.558
      - V
      - extracted (signoff, harvest)
    * - Output, mean
      - 
-     - 1.273
+     - 1.271
      - 1.450
      - 1.564
      - V
      - model (signoff, model_fit)
    * - Model against transistors, output
      - 
-     - 0.10
-     - 0.29
-     - 0.33
+     - 0.09
+     - 0.26
+     - 0.35
      - %
      - model and extracted (signoff, model_fit)
    * - Output sigma, mismatch
      - tt, 30 samples
      - 
-     - 0.72
+     - 0.77
      - 
      - mV
      - model (signoff, model_spread)
    * - Efficiency, DC out over available
      - 
-     - 25.8
-     - 33.2
+     - 25.6
+     - 33.1
      - 38.5
      - %
      - extracted (signoff, harvest)
    * - Ripple, peak to peak
      - 
-     - 8.9
+     - 8.7
      - 10.7
-     - 15.2
+     - 14.8
      - mV
      - extracted (signoff, harvest)
    * - Ripple, I / (2 f C)
      - 
      - 12.1
-     - 14.4
-     - 15.6
+     - 14.3
+     - 15.3
      - mV
      - model (signoff, model_fit); a sawtooth, above the transistors' figure
    * - Output at -15 dBm
      - tt
      - 
-     - 1.134
+     - 1.128
      - 
      - V
      - extracted (signoff, harvest)
    * - Output, highest
      - 0 dBm, 1 MOhm
-     - 1.360
-     - 1.558
-     - 1.706
+     - 1.350
+     - 1.547
+     - 1.694
      - V
      - extracted (signoff, harvest)
    * - Largest device voltage, settled
      - 0 dBm, 1 MOhm
-     - 1.506
-     - 1.676
-     - 1.796
+     - 1.405
+     - 1.549
+     - 1.695
      - V
      - extracted (signoff, harvest)
+   * - Largest device voltage, first microsecond of the settled run
+     - 0 dBm, 1 MOhm
+     - 1.571
+     - 1.724
+     - 1.808
+     - V
+     - extracted (signoff, harvest stress_run_v)
    * - Crest through a step to 0 dBm
      - from -12 dBm, 1 MOhm
-     - 1.382
-     - 1.589
-     - 1.745
+     - 1.362
+     - 1.560
+     - 1.711
      - V
      - extracted (signoff, power_step)
    * - Settling after that step, 5 mV
      - from -12 dBm, 1 MOhm
-     - 1.84
-     - 2.43
-     - 3.61
+     - 1.33
+     - 1.40
+     - 1.62
      - us
      - extracted (signoff, power_step)
    * - Largest device voltage through that step
      - from -12 dBm, 1 MOhm
-     - 1.568
-     - 1.781
-     - 1.942
+     - 1.494
+     - 1.634
+     - 1.755
      - V
      - extracted (signoff, power_step)
+   * - Crest after a field gap, worst of 10 and 30 us
+     - 0 dBm, 1 MOhm
+     - 1.382
+     - 1.599
+     - 1.749
+     - V
+     - extracted (signoff, field_gap)
+   * - Largest device voltage, gap until 20 us after the return
+     - 0 dBm, 1 MOhm, 10 and 30 us
+     - 1.621
+     - 1.701
+     - 1.769
+     - V
+     - extracted (signoff, field_gap)
    * - Output with the limiter taken out
      - 
-     - 1.350
-     - 1.575
-     - 1.645
+     - 1.340
+     - 1.570
+     - 1.644
      - V
      - model (signoff, model_fit), the pump extrapolated above its runs
    * - Limiter onset, 1 uA
@@ -244,43 +285,57 @@ signoff/limitpump.toml``; bench names are its benches.
      - schematic (signoff, limiter)
    * - Power-good rising threshold, trimmed
      - 
-     - 0.852
-     - 0.880
-     - 0.880
+     - 0.871
+     - 0.871
+     - 0.882
      - V
      - schematic (signoff, pg_threshold)
    * - Power-good hysteresis, trimmed
      - 
-     - 49.0
-     - 81.6
-     - 82.2
+     - 57.5
+     - 68.1
+     - 84.4
      - mV
      - schematic (signoff, pg_threshold)
    * - Power-good rising threshold sigma
      - code 100, tt, 30 samples
      - 
-     - 11.9
+     - 14.5
      - 
      - mV
      - schematic (signoff, pg_untrimmed)
    * - FLAG over VOUT while VOUT ramps 0.2 to 0.75 V
      - 
-     - 0.099
-     - 0.112
-     - 0.194
+     - 0.064
+     - 0.085
+     - 0.122
      - 
      - schematic (signoff, pg_threshold)
+   * - Lowest FLAG over VOUT through a 10 us gap
+     - 0 dBm, 1 MOhm
+     - 0.961
+     - 0.970
+     - 0.974
+     - 
+     - extracted (signoff, field_gap)
+   * - VOUT where FLAG falls, carrier cut
+     - -12 dBm, 100 kOhm
+     - 0.761
+     - 0.775
+     - 0.794
+     - V
+     - extracted (signoff, field_gap)
    * - Bias start-up after VOUT passes 0.8 V
      - 
-     - 1.44
-     - 4.65
-     - 6.49
+     - 8.37
+     - 8.56
+     - 9.01
      - us
      - schematic (signoff, bias_start)
    * - Quiescent current
      - 1.0 V on VOUT, no RF, tt
      - 
-     - 0.338
+     - 0.396
      - 
      - uA
      - extracted (signoff, quiescent)
@@ -289,13 +344,54 @@ Start-up and power-good
 -----------------------
 
 From 0 V, with the store, pump, tank and detector discharged, the output first reaches
-1.0 V at -12 dBm into 100 kOhm after 5.7 to 8.0 us, 5.90 us at tt (extracted, signoff,
-cold_start). At -15 dBm FLAG first rises through half of VOUT after 18.2 to 23.3 us,
-19.1 us at tt, with VOUT then at 0.991 to 1.000 V. FLAG stays low while the output ramps
-from 0.2 to 0.75 V (at most 0.194 of VOUT, schematic, pg_threshold), since the comparator
+1.0 V at -12 dBm into 100 kOhm after 7.3 to 8.9 us, 7.30 us at tt (extracted, signoff,
+cold_start). At -15 dBm FLAG first rises through half of VOUT after 28.8 to 38.1 us,
+29.0 us at tt, with VOUT then at 0.984 to 1.076 V; at the eight crossings, 23.1 to 44.9 us
+at 0.91 to 1.10 V (``make crossings``, schematic). FLAG stays low while the output ramps
+from 0.2 to 0.75 V (at most 0.122 of VOUT, schematic, pg_threshold), since the comparator
 holds it low until its reference has settled. The limiter's gate follows a fast rise of
-VOUT through a band-pass from VOUT, so a step of the input from -12 to 0 dBm crests at
-1.745 V at ss_cold; a start's slower rise passes it little.
+VOUT through a band-pass from VOUT, and a swing clamp on a gate of its own bounds the tank
+within a carrier cycle whatever VOUT did before, so a step of the input from -12 to 0 dBm
+crests at 1.711 V at ss_cold, and the return of the carrier after a gap at 1.749 V.
+
+FLAG through a field gap (extracted, field_gap; the 5 us cut from ``make gaps``, the others
+from signoff). The flag falls only through its falling threshold: through a 10 us gap at
+0 dBm the output stays above it and FLAG stays high. When the output discharges through
+100 kOhm after the carrier is cut (about 0.16 V/us through the threshold), FLAG falls
+through half of VOUT with VOUT at the figure below. Return is the time from the carrier's
+return to FLAG rising through half of VOUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest FLAG / VOUT, 10 us gap at 0 dBm
+     - VOUT at the fall, cut at -12 dBm (V)
+     - Fall after the cut (us)
+     - Return after a 5 us cut, -12 dBm (us)
+     - Return after a 30 us cut, -12 dBm (us)
+   * - tt
+     - 0.970
+     - 0.775
+     - 3.25
+     - 1.35
+     - 13.9
+   * - ss_cold
+     - 0.974
+     - 0.794
+     - 4.05
+     - 1.44
+     - 18.6
+   * - ff_hot
+     - 0.961
+     - 0.761
+     - 2.22
+     - 1.11
+     - 9.9
+
+After a 5 us cut the output dips to 0.42 to 0.68 V, under the falling threshold, so FLAG
+falls and then returns. A 30 us cut empties the store (under 30 mV), so
+the return is a start from 0 V.
 
 The trimmed thresholds move little over temperature (``make pgtemp``, pg_threshold at 0,
 27 and 70 C, schematic detector trimmed at 27 C, ``doc/results/pg_temperature.csv``):
@@ -419,15 +515,16 @@ the corners, and the transistors 1.137 V at tt.
 Quiescent current and area
 --------------------------
 
-With 1.0 V forced on VOUT and no RF, the IP draws 0.338 uA at tt (schematic blocks with the
-extracted core, quiescent bench): the bias, comparator, divider, limiter stack and the
-pump's reverse path.
+With 1.0 V forced on VOUT and no RF, the IP draws 0.396 uA at tt (schematic blocks with the
+extracted core, quiescent bench): the bias, the comparator (104 nA, over the plan's 50 nA),
+the divider, the limiter stack, the swing clamp's bleed and the pump's reverse path.
 
 The rectifier core is drawn: 241.75 x 140.38 um, 33,937 um2 (``make layout``). The other
 blocks are not drawn yet. Their MIM alone (C_B and its bank 135 units, C_D 576 units, the
-store 243 units, the limiter's feed-forward 40 units, each unit 10 x 10 um) comes to about
-127,000 um2 at the core's unit pitch, so the IP is near 0.17 mm2, over the plan's
-0.15 mm2; this is an estimate from unit counts, not a drawing.
+store 243 units, the limiter's feed-forward 40 units, the TRIM keepers 3 units, each unit
+10 x 10 um) comes to about 127,500 um2 at the core's unit pitch, and the swing clamp's
+8 MOhm bleed to about 10,000 um2 of res_high_po, so the IP is near 0.17 mm2, over the
+plan's 0.15 mm2; this is an estimate from unit counts, not a drawing.
 
 .. image:: lp_rectifier_layout.png
 
@@ -444,21 +541,21 @@ Each stands in ``signoff/pending`` with its reason.
      - Best
      - Where it stands
    * - Efficiency at -12 dBm into 100 kOhm, tt (stretch, at least 40 %)
-     - 33.2 % (extracted, signoff, harvest)
-     - The inductor halves take 35 % of the available power (``make budget``). The model
-       with the limiter taken out reads 39.3 % at tt (model_fit), so the clamp alone
+     - 33.1 % (extracted, signoff, harvest)
+     - The inductor halves take 35.5 % of the available power (``make budget``). The
+       model with the limiter taken out reads 39.1 % at tt (model_fit), so the clamp alone
        cannot reach 40 %.
-   * - Largest device voltage in the first microsecond of a precharged run at 0 dBm,
-       ss_cold (not a row; the settled figure is)
-     - 2.19 V (extracted, signoff, harvest ``stress_run_v``)
-     - The rectifier inputs start at the operating point's level, above their settled one,
-       and the RF shunt's drive follows it; a start from 0 V at 0 dBm peaks lower
-   * - Power-good hysteresis at the fs_hot crossing (fs, 70 C)
-     - 22.1 mV (schematic, ``make crossings``)
-     - Outside the locked corners; the comparator or the bias is the cause, not yet found
-   * - Power-good hysteresis, one of 30 mismatch samples at ff_hot
-     - 34.9 mV (schematic, ``make mismatch``)
-     - The locked row holds the nominal 49.0 mV
+   * - Comparator current against the plan's 50 nA
+     - 104 nA (schematic, comparator bench, tt)
+     - A tail of three times I_U lets FLAG fall on time on a discharge; the quiescent row
+       is met
+   * - Comparator hysteresis by cross-coupled positive feedback, as the specification
+       describes it
+     - NMOS current ratio switched by X
+     - Cross-coupled lvt PMOS loads lost the hysteresis at fs and 70 C (22.1 mV)
+   * - VDIV within 1 mV of k VOUT on the 0.2 V/us ramp (plan)
+     - 4.7 to 63.4 mV (schematic, pg_threshold)
+     - Mostly the comparator's input kicked as the bias starts
    * - Area against the plan's 0.15 mm2
      - about 0.17 mm2 (estimate)
      - The blocks other than the core are not drawn

@@ -285,6 +285,123 @@ Found sound on these runs: the output at -12 dBm at tt, ss_cold, ff_hot and ss_c
 10 to 22 us, FLAG rising at 1.01 to 1.06 V of output); a start at 0 dBm from 0 V (tank peak
 1.70 V at ss_cold); the stress on the new diodes; the quiescent current.
 
+Review of the harvester through field events
+--------------------------------------------
+
+A reviewer who had no part in the design read the sign-off as a design review of the
+harvester in a switching field: a carrier that stops and returns, a load that FLAG
+releases, and the process and temperature crossings that the specification allows. Its
+cases ran on our board fixture (2 x 5 uH, Q 30, balanced 50 Ohm, each corner's own codes,
+schematic core). Figures after the fix are from ``signoff run signoff/limitpump.toml``
+(extracted core) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The tank overstresses when the field returns to a charged store. Settled at 0 dBm
+       into 1 MOhm, a 10 us gap: 2.108 V at tt, 2.151 V at ss_cold with the output at
+       1.812 V, 2.275 V after 30 us; the limiter's gate G had decayed through the gap and
+       the tank rang up within the first microsecond. The pending ``start-stress``
+       (2.19 V in the first microsecond of the precharged 0 dBm run) is the same physics
+     - blocker
+     - A swing clamp in ``lp_limiter``: a 120 um shunt across RF_P and RF_N on a gate H of
+       its own, lifted by two lvt peak diodes from the tank's swing within a carrier
+       cycle and bled by 8 MOhm; X of the band-pass returns through 0.4 MOhm. After a 10
+       and a 30 us gap: device stress 1.701 and 1.697 V at tt, 1.764 and 1.769 V at
+       ss_cold, 1.621 and 1.550 V at ff_hot; the output crests at 1.599 V at most at tt
+       and 1.749 V at ss_cold. The first microsecond of the precharged 0 dBm run reads
+       1.808 V at ss_cold, so ``start-stress`` is closed. The clamp and the swing clamp
+       take 9.85 and 0.14 % of the available power at -12 dBm, tt (``make budget``)
+     - ``gap_limited``, ``gap_stress`` (field_gap at every corner); harvest
+       ``stress_run_v``; ``make gaps`` at the crossings
+   * - 29
+     - FLAG drops for 2 us on the return from a 10 us gap at 0 dBm, with the output never
+       under 1.04 V: HOLD, coupled to VOUT by 0.8 pF, followed the output's fast rise
+     - blocker
+     - The start-up hold is driven: a release node switched by VREF, a delay node and an
+       inverter that drives HOLD; only the release node sees VOUT, through 32 fF. Lowest
+       FLAG over output from the cut to the end of the run: 0.970, 0.974 and 0.961 at tt,
+       ss_cold and ff_hot
+     - ``gap_flag_held`` (field_gap, 10 us at 0 dBm)
+   * - 30
+     - At the fs_hot crossing the detector has 22.1 mV of hysteresis and an early flag of
+       0.90, and in a start from 0 V FLAG is over half the output at 0.1 V; one of 30
+       mismatch samples at ff_hot has 34.9 mV. The lvt PMOS loads' off device leaked a
+       tenth of the tail at fs and 70 C, and the off pull-up leaked into FLAG
+     - major
+     - The hysteresis is an NMOS current ratio, switched by a standard-threshold device on
+       X, in place of cross-coupled PMOS loads, and the pull-up has a series PMOS that is
+       off during the hold. The bias's start-up latch (MS3, L 20) releases before VREF can
+       run early at sf and 0 C. fs_hot now reads 77.5 mV and an early flag of 0.163; every
+       crossing is inside the rows, and in a start from 0 V at -15 dBm FLAG first rises
+       with the output at 0.91 to 1.10 V. Worst of 30 samples: 58.3, 46.5 and 72.4 mV at
+       tt, ss_cold and ff_hot
+     - ``pg_threshold`` and ``cold_start`` at every crossing, ``make mismatch``
+       (``doc/crossings.rst``)
+   * - 31
+     - The power step came before the rectifier inputs settled, so ``step_stress`` erred
+       about 30 mV high
+     - minor
+     - The step comes at 45 us; the post script prints the inner nets' drift over the
+       5 us before it (at most 1.08 mV, at ss_cold)
+     - ``step_stress``, ``step_limited``, ``step_settled``
+   * - 32
+     - The efficiency stretch has no recorded design attempt
+     - stretch
+     - Not yet: it stands in ``signoff/pending`` (efficiency-stretch) with its best figure
+     - ``efficiency_stretch`` (printed)
+   * - 33
+     - The third pump stage is not built
+     - major
+     - Not yet: it stands in ``signoff/pending`` (third-stage)
+     - none yet
+   * - 34
+     - FLAG falls 300 mV late when the output discharges through 100 kOhm after a cut: at
+       0.50 V at tt, against a falling threshold of 0.80 V. The pull-down and the latch
+       ran on the starving bias, and the falling output drove HOLD under ground. A 20 kOhm
+       load that FLAG releases settles the output at 0.55 to 0.6 V, so FLAG must drop
+       before that
+     - blocker
+     - Comparator rebuilt: a 1.5/3 input pair, a W/L 1 mirror, a 3 I_U tail, the
+       hysteresis current steered into the tail while FLAG is high, and 20 fF from the
+       bias's cascode node to VOUT so that VREF does not droop. FLAG now falls at 0.775,
+       0.794 and 0.761 V at tt, ss_cold and ff_hot
+     - ``gap_flag_fall`` (field_gap, 30 us cut at -12 dBm)
+   * - 35
+     - The bias's start-up latch may not re-arm after a partial brown-out; the datasheet
+       did not say how long FLAG takes to return
+     - minor
+     - After a 5 us cut at -12 dBm FLAG returns 1.35, 1.44 and 1.11 us after the carrier
+       at tt, ss_cold and ff_hot (``make gaps``), and 13.9, 18.6 and 9.9 us after a 30 us
+       cut; the datasheet gives both. No bench holds VOUT up with the loop dead, so
+       ``bias-rearm`` stays in ``signoff/pending``
+     - field_gap ``flag_return_us``
+   * - 36
+     - A floating TRIM pin moves the threshold out of the window: the pins charge to 0.62 of
+       VOUT and read code 111, 55 mV up at tt
+     - minor
+     - A keeper on each pin and a MIM unit that picks its side as VOUT rises; a tie
+       overrides it. Floating pins read code 100 at the three corners and the eight
+       crossings, and the rise moves by at most 0.02 mV
+     - ``trim_default_code``, ``trim_default_shift`` (trim_float)
+   * - 37
+     - Wafer test cannot pick the TUNE code by trial: an uncut die is code 7 and each trial
+       cuts a link for good. The netlist's default (every link cut) is the opposite of an
+       untrimmed die
+     - major
+     - The code is predicted from the uncut die's capacitance across ANT_P and ANT_N at
+       13.56 MHz, with VOUT held at 1.2 V, and the links are cut once. The prediction
+       equals the search's code at the three corners and the eight crossings. Every
+       whole-circuit bench uses the predicted code. The uncut die is the cells' default
+     - ``tune_predicted`` (tune_rule); ``cold_start_low_power`` and every harvest row
+
 Found in simulation
 -------------------
 

@@ -179,7 +179,7 @@ False power-bad on a field return
    1.5 V (field_gap, tt). The hold is now driven: a node released by VREF through two long
    standard-threshold devices, a delay node charged by 0.2 I_U and reset at once, and an
    inverter that drives HOLD. Only the release node sees VOUT, through 32 fF. The lowest
-   FLAG over VOUT through that gap now reads 0.96 (tt).
+   FLAG over VOUT through that gap now reads 0.970 (field_gap, tt, signoff run).
 
 Flag that fell 300 mV late
    On the discharge of a 100 kOhm load after the carrier is cut (tau 5 us) FLAG fell
@@ -305,6 +305,21 @@ Searches that no figure needed
    with the precharge 0.008 % off, and 0.47 % at ss_cold. The start from 0 V ran 110 us for
    starts of 6 to 36 us and now runs 70 us at -15 dBm and 40 us at -12 dBm.
 
+A stale hint for the comparator's tail
+   Once the swing clamp was in, the precharge pass from 1.2 V took gmin stepping at ss_cold
+   (power step, -12 dBm) and at the sf_cold crossing (field gap, 0 dBm), which the post
+   scripts fail. The hint for the comparator's TAIL was still 0.3 V, the first
+   comparator's level; the rebuilt one sits at 0.15 V there. With 0.15 V both converge
+   without stepping to the same point. The bias bench's running state took gmin stepping
+   at some crossings too, and converges with 10,000 Newton iterations.
+
+Block benches that started from the transient fallback
+   At 0 V every device of the detector is off, and the block benches' operating point was
+   singular: ngspice fell back to its transient start, which signoff notes as a node that
+   may float. A 10 TOhm shunt from each node (``rshunt``, as the whole-circuit decks
+   have) gives a clean operating point; pg_threshold at tt reads the same figures within
+   0.03 mV.
+
 Limiter
 -------
 
@@ -329,6 +344,21 @@ The gate driven from the RF swing
    A doubler from each input into the gate held the gate up at any steady full power as
    well, and the clamp drained the store within 1 us of the step. No RF level tells a
    step from steady full power; only VOUT's rate of rise does.
+
+The tank on a field's return
+   Settled at 0 dBm into 1 MOhm, the carrier cut for 10 us and back: through the gap the
+   output fell under the clamp's onset and G decayed on its 1 MOhm, so when the carrier
+   returned onto the charged store the tank rang up within the first microsecond while G
+   still sat low (0.36 V over that microsecond at tt, 0.46 V settled). The boost capacitor
+   reached 2.108 V at tt and 2.151 V at ss_cold, where the output crested at 1.812 V
+   (field_gap, tt and ss_cold). Nothing that follows VOUT acts in time, so a second shunt
+   across RF_P and RF_N, XSW, now takes its gate H from the tank's own swing through two
+   lvt peak diodes and an 8 MOhm bleed. Tried first: an lvt shunt with standard-threshold
+   diodes, whose onset spread by 0.24 V over the corners and loaded ff_hot at -12 dBm; a
+   2 MOhm bleed, which cost 7 mV of output at ff_hot, -12 dBm. With the swing clamp in,
+   the band-pass's 0.1 MOhm return let X fall after the fast recharge that follows a gap
+   and pull G down, and the output crested 0.12 V over its settled level; X now returns
+   through 0.4 MOhm.
 
 Model
 -----

@@ -42,8 +42,8 @@ def onset(curve):
 
 
 def tune_code(network, board, y_rect):
-    """The code that puts the largest swing on a rectifier of admittance y_rect, as the wafer
-    test's search for the largest current into the held output picks it."""
+    """The code that puts the largest swing on a rectifier of admittance y_rect: the optimum
+    that the wafer test's prediction from the uncut die aims at."""
     z_series = model.series_impedance(board)
     gains = [abs(model.source_for_swing(network, code, z_series, y_rect, 1.0)) for code in range(len(network.y11))]
     return int(np.argmin(gains))

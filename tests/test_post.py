@@ -36,19 +36,15 @@ def test_short_raw_file_fails(tmp_path):
         harvest_post.figures(folder, 27.0)
 
 
-def test_wrong_search_temperature_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("trace trim 5 temp 27", "trace trim 5 temp 0", "prediction ran at 0.0 C, not 27.0 C"),
+    ("tune predicted temp 27", "tune predicted temp 70", "prediction ran at 70.0 C"),
+])
+def test_search_at_wrong_temperature_fails(tmp_path, old, new, message):
     folder = run_folder(tmp_path, 40e-6)
-    text = (folder / "run.log").read_text().replace("trace trim 5 temp 27", "trace trim 5 temp 0")
+    text = (folder / "run.log").read_text().replace(old, new)
     (folder / "run.log").write_text(text)
-    with pytest.raises(harvest_post.RunError, match="prediction ran at 0.0 C, not 27.0 C"):
-        harvest_post.figures(folder, 27.0)
-
-
-def test_tune_prediction_at_corner_temperature_fails(tmp_path):
-    folder = run_folder(tmp_path, 40e-6)
-    text = (folder / "run.log").read_text().replace("tune predicted temp 27", "tune predicted temp 70")
-    (folder / "run.log").write_text(text)
-    with pytest.raises(harvest_post.RunError, match="prediction ran at 70.0 C"):
+    with pytest.raises(harvest_post.RunError, match=message):
         harvest_post.figures(folder, 27.0)
 
 

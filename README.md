@@ -22,7 +22,7 @@ A three-bit TRIM, three pins tied to VOUT or GND, sets the power-good threshold.
  source                           |   C_B, linked     2 stages          |
  (balanced) -- L/2, Q 30 --> ANT_N -+-- bank, C_D --RF_N-->                 +-- lp_storage 50 pF
                                   |                                      +-- lp_limiter (clamp,
-                                  |                                      |   RF shunt)
+                                  |                                      |   RF shunt, swing clamp)
                                   |   VOUT -- lp_bias ---- VREF, NBIAS --+
                                   |   VOUT -- lp_divider -- VDIV --> lp_comparator --> FLAG
                                   |            TRIM[2:0]
@@ -33,17 +33,22 @@ A three-bit TRIM, three pins tied to VOUT or GND, sets the power-good threshold.
 | ANT_P, ANT_N | RF in | Balanced antenna port, after the board inductor |
 | VOUT | supply out | Harvested rail |
 | FLAG | digital out | High (at VOUT) once VOUT passes the rising threshold |
-| TRIM0..2 | static in | Power-good threshold trim, tied to VOUT or GND; code 100 is untrimmed |
+| TRIM0..2 | static in | Power-good threshold trim, tied to VOUT or GND; code 100 is untrimmed, and open pins hold it |
 | GND | ground | Substrate and return |
 
-| TUNE code (links left closed) | Picked by the harvest bench at 27 C for |
-| --- | --- |
-| 1 (step 0) | ss_cold's process and passives |
-| 3 (steps 0 and 1) | tt |
-| 6 (steps 1 and 2) | ff_hot's process and passives |
+Wafer test predicts the TUNE code from one measurement of the uncut die (code 7), its
+capacitance C7 across ANT_P and ANT_N at 13.56 MHz with VOUT held at 1.2 V, and cuts the
+links once: code = round(7 - (C7 - 15.51 pF + 4 s) / (s C7 / 15.51 pF)), s = 0.6095 pF
+(`doc/datasheet.rst`). At every corner and crossing the prediction equals the code that
+drives the most current into VOUT held at 1.2 V (`tune_rule`):
 
-The code follows the die's MIM more than its transistors (7 at ss with low passives, 1 at ff
-with high passives), so wafer test picks it for each die.
+| Process and passives | C7 (pF) | TUNE code (links left closed) |
+| --- | --- | --- |
+| ss_cold, ff_hot_high, tt_high (high C) | 17.52 to 17.55 | 1 (step 0) |
+| tt, sf, fs | 15.47 to 15.55 | 3 (steps 0 and 1) |
+| ff_hot, ss_cold_low, tt_low (low C) | 13.61 to 13.65 | 6 (steps 1 and 2) |
+
+The code follows the die's MIM more than its transistors, so it is chosen for each die.
 
 ## Results
 
@@ -51,51 +56,61 @@ Every figure below comes from `signoff run signoff/limitpump.toml` with the draw
 core extracted (Magic, capacitance only) in every bench that holds it, and the other blocks
 as schematics, at the locked corners: tt (27 C), ss_cold (ss, 0 C, high R and C) and
 ff_hot (ff, 70 C, low R and C). Harvest rows are at -12 dBm into 100 kOhm unless marked;
-each bench finds its own TUNE and TRIM codes at 27 C.
+each bench predicts its TUNE code and searches its TRIM code at 27 C.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| vout_typical, vout_extracted (lowest output, last 5 us) | at least 1.0 V | 1.441 V | 1.555 V | 1.267 V |
-| flag_asserted (FLAG over VOUT) | at least 0.9 | 0.993 | 0.994 | 0.990 |
-| settled_nominal (drift, last 5 us) | at most 5 mV | 0.05 mV | 0.24 mV | 0.02 mV |
-| vout_limited (highest output, 0 dBm, 1 MOhm) | at most 1.8 V | 1.558 V | 1.706 V | 1.360 V |
-| device_stress (0 dBm, 1 MOhm, settled) | at most 1.98 V | 1.676 V | 1.796 V | 1.506 V |
-| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.14 mV | 0.31 mV | 0.06 mV |
+| vout_typical, vout_extracted (lowest output, last 5 us) | at least 1.0 V | 1.441 V | 1.554 V | 1.264 V |
+| flag_asserted (FLAG over VOUT) | at least 0.9 | 0.997 | 0.997 | 0.995 |
+| settled_nominal (drift, last 5 us) | at most 5 mV | 0.03 mV | 0.14 mV | 0.03 mV |
+| vout_limited (highest output, 0 dBm, 1 MOhm) | at most 1.8 V | 1.547 V | 1.694 V | 1.350 V |
+| device_stress (0 dBm, 1 MOhm, settled) | at most 1.98 V | 1.549 V | 1.695 V | 1.405 V |
+| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.06 mV | 0.05 mV | 0.03 mV |
 | limiter_onset (1 uA) | at least 1.1 V | 1.375 V | 1.515 V | 1.187 V |
-| model_agreement (model against the whole circuit) | at most 5 % | 0.29 % | 0.33 % | 0.10 % |
-| vout_sigma (model, 30 mismatch samples) | at most 20 mV | 0.72 mV | | |
-| pg_rise, after trim | 0.80 to 0.95 V | 0.880 V | 0.872 V | 0.852 V |
-| pg_hysteresis, after trim | at least 40 mV | 81.6 mV | 82.2 mV | 49.0 mV |
-| flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.112 | 0.099 | 0.194 |
-| pg_sigma, code 100, 30 samples | at most 25 mV | 11.9 mV | | |
-| bias_startup | at most 20 us | 4.65 us | 6.49 us | 1.44 us |
-| cold_start (0 V to 1.0 V, -12 dBm) | at most 100 us | 5.90 us | 5.72 us | 8.04 us |
-| cold_start_low_power (0 V to FLAG, -15 dBm) | at most 100 us | 19.1 us | 23.3 us | 18.2 us |
-| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 0.997 / 1.395 V | 0.991 / 1.519 V | 1.000 / 1.196 V |
-| step_limited (crest, -12 to 0 dBm, 1 MOhm) | at most 1.8 V | 1.589 V | 1.745 V | 1.382 V |
-| step_settled | at most 40 us | 2.43 us | 3.61 us | 1.84 us |
-| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.338 uA | | |
-| efficiency_stretch (stretch) | at least 40 % | 33.2 % | | |
-| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.134 V | | |
+| model_agreement (model against the whole circuit) | at most 5 % | 0.26 % | 0.35 % | 0.09 % |
+| vout_sigma (model, 30 mismatch samples) | at most 20 mV | 0.77 mV | | |
+| pg_rise, after trim | 0.80 to 0.95 V | 0.871 V | 0.873 V | 0.882 V |
+| pg_hysteresis, after trim | at least 40 mV | 68.1 mV | 57.5 mV | 84.4 mV |
+| flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.085 | 0.064 | 0.122 |
+| pg_sigma, code 100, 30 samples | at most 25 mV | 14.5 mV | | |
+| bias_startup | at most 20 us | 8.56 us | 8.37 us | 9.01 us |
+| cold_start (0 V to 1.0 V, -12 dBm) | at most 100 us | 7.30 us | 7.41 us | 8.88 us |
+| cold_start_low_power (0 V to FLAG, -15 dBm) | at most 100 us | 29.0 us | 38.1 us | 28.8 us |
+| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 1.012 / 1.426 V | 0.984 / 1.529 V | 1.076 / 1.244 V |
+| step_limited (crest, -12 to 0 dBm, 1 MOhm) | at most 1.8 V | 1.560 V | 1.711 V | 1.362 V |
+| step_settled | at most 40 us | 1.40 us | 1.62 us | 1.33 us |
+| gap_limited (crest after a 10 / 30 us gap, 0 dBm, 1 MOhm) | at most 1.8 V | 1.586 / 1.599 V | 1.733 / 1.749 V | 1.382 / 1.363 V |
+| gap_stress (from the cut to 20 us after the return) | at most 1.98 V | 1.701 / 1.697 V | 1.764 / 1.769 V | 1.621 / 1.550 V |
+| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.396 uA | | |
+| efficiency_stretch (stretch) | at least 40 % | 33.1 % | | |
+| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.128 V | | |
 
-The project's own rows, from the same run: step_stress (largest device voltage through the
-step, at most 1.98 V) reads 1.781, 1.942 and 1.568 V; the largest drift of the pump's inner
-period means (v1, the gates, the limiter's gate, the rectifier inputs) is at most 2.8 mV at
--12 dBm, 3.1 mV at 0 dBm and 1.8 mV at -15 dBm (tt), against 5 mV.
+The project's own rows, from the same run:
 
-The verdict is `SIGNOFF PASS`: every locked row and the project's own rows hold at every
-corner, and the one stretch row that is missed (efficiency) is printed and gates nothing.
-`signoff/pending` lists what is not met outside the rows or not built yet (the stress in
-the first microsecond of a precharged start at 0 dBm, the third pump stage, the fs_hot
-crossing's hysteresis, the area against the plan's budget and others), each with its
-reason. The planted circuit faults are caught: a limiter stack device wired with its gate
-on VOUT fails limiter_onset at every corner, and, in the drawn core, the auxiliary
-capacitors moved onto the gate buses of their own phase take the core's output to 0.46 to
-0.49 V and fail vout_core (its fault run in `signoff run signoff/lp_rectifier.toml`). The
-same fault moves the model: in one run of the model's block runs on the faulty extraction
-at tt, outside CI and any make target, the fitted stage drops at the operating swing rose
-from 0.20 and 0.24 V to 0.64 and 0.73 V, and the model's output at -12 dBm fell from 1.45
-to 0.79 V.
+| Row | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| step_stress (largest device voltage through the step) | at most 1.98 V | 1.634 V | 1.755 V | 1.494 V |
+| internal_settled_* (drift of the pump's inner period means, -12 / 0 dBm) | at most 5 mV | 0.75 / 0.89 mV | 1.60 / 1.83 mV | 0.21 / 0.28 mV |
+| gap_flag_held (lowest FLAG over VOUT, 10 us gap, 0 dBm) | at least 0.9 | 0.970 | 0.974 | 0.961 |
+| gap_flag_fall (VOUT where FLAG falls, 30 us cut, -12 dBm) | at least 0.75 V | 0.775 V | 0.794 V | 0.761 V |
+| tune_predicted (predicted less searched TUNE code) | 0 | 0 | 0 | 0 |
+| trim_default_code (open TRIM pins) | 4 | 4 | 4 | 4 |
+| trim_default_shift (rise, open pins less code 100 tied) | within 5 mV | 0.00 mV | 0.00 mV | 0.00 mV |
+
+At -15 dBm (tt) the inner drift is 3.04 mV. The verdict is `SIGNOFF PASS`: every locked row
+and the project's own rows hold at every corner, and the one stretch row that is missed
+(efficiency) is printed and gates nothing. `signoff/pending` lists what is not met outside
+the rows or not built yet (the third pump stage, the comparator's current and topology
+against the plan and the specification's description, the divider's tracking, the area
+and others), each with its reason. The crossings of process and temperature, the mismatch
+runs and the field gaps outside CI are in `doc/crossings.rst`. The planted circuit faults
+are caught: a limiter stack device wired with its gate on VOUT fails limiter_onset at
+every corner, and, in the drawn core, the auxiliary capacitors moved onto the gate buses
+of their own phase take the core's output to 0.46 to 0.49 V and fail vout_core (its fault
+run in `signoff run signoff/lp_rectifier.toml`). The same fault moves the model: in one
+run of the model's block runs on the faulty extraction at tt, outside CI and any make
+target, the fitted stage drops at the operating swing rose from 0.20 and 0.24 V to 0.64
+and 0.73 V, and the model's output at -12 dBm fell from 1.45 to 0.79 V.
 
 The drawn core, `signoff run signoff/lp_rectifier.toml`, is `SIGNOFF PASS`: DRC clean in
 Magic and KLayout, LVS matched in netgen, 1,778 fF of extracted wiring, 241.75 x 140.38 um
@@ -104,15 +119,16 @@ into 100 kOhm and the store, reads 1.507, 1.599 and 1.323 V extracted at tt, ss_
 ff_hot (at least 1.2 V). The planted layout fault, MIM units on different plates drawn at
 the same-plate spacing, fails DRC.
 
-The extraction costs the whole harvester almost nothing at -12 dBm:
+The extraction costs the whole harvester almost nothing at -12 dBm (both runs of an earlier
+state of the circuit, before the swing clamp and the rebuilt comparator):
 
 | Output at -12 dBm, 100 kOhm | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | schematic core (`signoff sim signoff/limitpump.toml harvest`, before the layout key) | 1.437 V | 1.550 V | 1.262 V |
 | extracted core (`signoff run signoff/limitpump.toml`) | 1.438 V | 1.551 V | 1.262 V |
 
-A 250 us run of the harvest bench (`make long`, schematic core) reads the same output as the
-40 us run within 1 mV at -12 dBm and 3 mV at 0 dBm at every corner, and a settled stress at
+A 250 us run of the harvest bench (`make long`, schematic core, before the swing clamp and
+the rebuilt comparator; not rerun since) reads the same output as the 40 us run within 1 mV at -12 dBm and 3 mV at 0 dBm at every corner, and a settled stress at
 0 dBm that is lower by at most 26 mV (1.838 V at ss_cold), so the 40 us run is settled.
 
 ## Model
@@ -128,10 +144,11 @@ about the operating point, the same core and limiter with no RF, the detector, l
 the carrier and the store. The command benches `model_fit` (model against the whole
 circuit) and `model_spread` (one mismatch sample) run them inside `signoff run`.
 
-At -12 dBm into 100 kOhm the model reads 1.450, 1.564 and 1.273 V where the whole circuit
-reads 1.446, 1.559 and 1.275 V (mean output; model_fit in `signoff run`: 0.29, 0.33 and
-0.10 %), and it picks the same TUNE code as the circuit's own search at every corner. Over
-30 fixed-seed mismatch samples of its block runs at tt its output spreads by 0.72 mV
+At -12 dBm into 100 kOhm the model reads 1.450, 1.564 and 1.271 V where the whole circuit
+reads 1.446, 1.558 and 1.272 V (mean output at tt, ss_cold and ff_hot; model_fit in
+`signoff run`: 0.26, 0.35 and 0.09 %), and it picks the same TUNE code as the circuit's
+prediction at every corner. Over 30 fixed-seed mismatch samples of its block runs at tt its
+output spreads by 0.77 mV
 (model_spread): the pump's devices are wide and the limiter's stack long. The model is
 compared with the transistors on that output only; its other figures (the sweeps, the
 ripple, the spread) are predictions, and say so in the datasheet.
@@ -149,18 +166,20 @@ the pump's and the detector's share is what remains of the power into the IP.
 | Where | uW | Share of available |
 | --- | --- | --- |
 | available at the source | 63.10 | 100.0 % |
-| reflected at the antenna port | 3.03 | 4.8 % |
-| inductor halves, Q of 30 | 22.31 | 35.4 % |
+| reflected at the antenna port | 2.93 | 4.6 % |
+| inductor halves, Q of 30 | 22.40 | 35.5 % |
 | tank bank's bias resistors | 0.29 | 0.5 % |
 | rectifier inputs' DC returns | 1.79 | 2.8 % |
 | RF shunt | 0.00 | 0.0 % |
-| clamp, at 1.446 V | 6.32 | 10.0 % |
-| pump and detector | 8.43 | 13.4 % |
+| swing clamp (shunt and peak diodes) | 0.09 | 0.1 % |
+| clamp, at 1.446 V | 6.21 | 9.8 % |
+| pump and detector | 8.47 | 13.4 % |
 | load, 100 kOhm | 20.91 | 33.1 % |
 
 The board inductor takes the largest share. The clamp, whose onset is 1.375 V at tt,
-takes a tenth, and the load keeps a third. (Rerun after the limiter's feed-forward was
-added; the shares moved by at most 0.1 points.)
+takes a tenth, and the load keeps a third. The swing clamp, added for the field's return,
+takes 0.09 uW here. At ff_hot, -12 dBm, the lowest output is 3 mV under that of the circuit
+before the swing clamp and the rebuilt comparator (1.264 against 1.267 V, signoff runs).
 
 ## Tools
 
@@ -179,7 +198,9 @@ which lists each row and part that is not met or not built yet.
 make layout     # draws build/gds/lp_rectifier.gds and doc/lp_rectifier_layout.png
 make harvest    # the whole circuit at tt, -12 dBm into 100 kOhm
 make test       # pytest, the layout, then signoff run on every configuration in signoff/
-make crossings  # block benches at the crossing corners, outside CI
+make crossings  # block benches and starts from 0 V at the crossing corners, outside CI
+make gaps       # field gaps: the flag's return at -12 dBm, 0 dBm gaps at the crossings
+make mismatch   # 30 samples of the trimmed detector at each locked corner
 make budget     # where the power goes at tt
 make sweep      # -15 to 0 dBm: the model at every corner, the transistors at tt
 make loads      # 20 kOhm to 1 MOhm at -12 dBm, the same way
