@@ -408,7 +408,7 @@ and ``doc/results/sweep_load.csv``.
 Output (mean) and efficiency against available input power into 100 kOhm, and against the
 load at -12 dBm. Model: the model_sweep runs of ``make sweep`` and ``make loads`` (each
 corner's parameters from its own block runs, linearised about each point). Transistors:
-harvest with the extracted core at tt. No point failed.
+harvest with the extracted core at tt. No point of these tables failed.
 
 .. list-table::
    :header-rows: 1
@@ -420,40 +420,40 @@ harvest with the extracted core at tt. No point failed.
      - Model ff_hot (V)
      - Efficiency, transistors tt (%)
    * - -15
-     - 1.137
-     - 1.112
-     - 1.104
+     - 1.132
+     - 1.113
+     - 1.099
      - 1.110
-     - 40.9
+     - 40.5
    * - -12
      - 1.446
      - 1.450
      - 1.564
-     - 1.272
-     - 33.2
+     - 1.270
+     - 33.1
    * - -9
-     - 1.508
-     - 1.509
-     - 1.643
-     - 1.311
-     - 18.1
+     - 1.505
+     - 1.505
+     - 1.641
+     - 1.306
+     - 18.0
    * - -6
-     - 1.524
-     - 1.528
-     - 1.672
-     - 1.325
-     - 9.2
+     - 1.516
+     - 1.519
+     - 1.665
+     - 1.317
+     - 9.1
    * - -3
-     - 1.530
-     - 1.534
-     - 1.682
-     - 1.332
-     - 4.7
+     - 1.520
+     - 1.523
+     - 1.672
+     - 1.321
+     - 4.6
    * - 0
-     - 1.533
-     - 1.538
-     - 1.686
-     - 1.337
+     - 1.520
+     - 1.525
+     - 1.674
+     - 1.324
      - 2.3
 
 .. list-table::
@@ -466,47 +466,51 @@ harvest with the extracted core at tt. No point failed.
      - Model ff_hot (V)
      - Efficiency, transistors tt (%)
    * - 20
-     - 0.592
-     - 0.590
-     - 0.541
-     - 0.616
-     - 27.8
+     - 0.584
+     - 0.585
+     - 0.535
+     - 0.609
+     - 27.1
    * - 50
+     - 1.200
+     - 1.220
      - 1.202
-     - 1.221
-     - 1.207
-     - 1.164
-     - 45.8
+     - 1.159
+     - 45.7
    * - 100
      - 1.446
      - 1.450
      - 1.564
-     - 1.272
-     - 33.2
+     - 1.270
+     - 33.1
    * - 200
      - 1.481
-     - 1.485
+     - 1.484
      - 1.615
-     - 1.299
+     - 1.297
      - 17.4
    * - 500
      - 1.494
      - 1.498
-     - 1.632
-     - 1.311
+     - 1.631
+     - 1.309
      - 7.1
    * - 1000
      - 1.498
      - 1.502
      - 1.636
-     - 1.314
+     - 1.312
      - 3.6
 
-Off the -12 dBm point the model stays within 1.6% of the transistors at tt, except at
--15 dBm, where it reads 2.3% low. Above -9 dBm the limiter holds the output, and the
+Off the -12 dBm point the model stays within 1.7% of the transistors at tt (1.6% high at
+50 kOhm, 1.6% low at -15 dBm). Above -9 dBm the limiter holds the output, and the
 efficiency falls as the clamp takes the rest. The pump and network deliver most into
 about 50 kOhm (46% at tt). At -15 dBm into 100 kOhm the model gives 1.10 to 1.11 V over
-the corners, and the transistors 1.137 V at tt.
+the corners, and the transistors 1.132 V at tt. Into 20 kOhm at -12 dBm the output settles
+at 0.584 V at tt and FLAG stays low (FLAG over VOUT under 0.001, transistors), so a sensor
+load of 20 kOhm is not released. One point of the model's grid that no table shows,
+-15 dBm into 20 kOhm at ff_hot (near 0.31 V), did not settle inside the bracket of its own
+runs and is left out.
 
 .. image:: results/sweep_power.png
 
