@@ -81,7 +81,7 @@ Bias start-up
 ``signoff sim crossings/limitpump.toml bias_start --corner C``, with the bias loaded by the
 comparator and the divider: the time after the output passes 0.8 V at which the
 multiplier's current last enters its final +-10 % band (bias_startup asks at most 20 us).
-The locked corners are from ``signoff run`` (tt 8.56 us, ss_cold 8.37 us, ff_hot 9.01 us).
+The locked corners are from ``signoff run`` (tt 8.56 us, ss_cold 8.42 us, ff_hot 9.01 us).
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ are from ``signoff run``, the crossings from ``make crossings``.
      - 010
      - 0.8711
      - 0.8711
-     - 68.1
+     - 68.0
      - 0.085
      - 12.1
    * - ss_cold

@@ -293,7 +293,7 @@ signoff/limitpump.toml``; bench names are its benches.
    * - Power-good hysteresis, trimmed
      - 
      - 57.5
-     - 68.1
+     - 68.0
      - 84.4
      - mV
      - schematic (signoff, pg_threshold)
@@ -327,7 +327,7 @@ signoff/limitpump.toml``; bench names are its benches.
      - extracted (signoff, field_gap)
    * - Bias start-up after VOUT passes 0.8 V
      - 
-     - 8.37
+     - 8.42
      - 8.56
      - 9.01
      - us
@@ -335,7 +335,7 @@ signoff/limitpump.toml``; bench names are its benches.
    * - Quiescent current
      - 1.0 V on VOUT, no RF, tt
      - 
-     - 0.396
+     - 0.395
      - 
      - uA
      - extracted (signoff, quiescent)
@@ -346,7 +346,7 @@ Start-up and power-good
 From 0 V, with the store, pump, tank and detector discharged, the output first reaches
 1.0 V at -12 dBm into 100 kOhm after 7.3 to 8.9 us, 7.30 us at tt (extracted, signoff,
 cold_start). At -15 dBm FLAG first rises through half of VOUT after 28.8 to 38.1 us,
-29.0 us at tt, with VOUT then at 0.984 to 1.076 V; at the eight crossings, 23.1 to 44.9 us
+29.0 us at tt, with VOUT then at 0.984 to 1.074 V; at the eight crossings, 23.1 to 44.9 us
 at 0.91 to 1.10 V (``make crossings``, schematic). FLAG stays low while the output ramps
 from 0.2 to 0.75 V (at most 0.122 of VOUT, schematic, pg_threshold), since the comparator
 holds it low until its reference has settled. The limiter's gate follows a fast rise of
@@ -519,7 +519,7 @@ runs and is left out.
 Quiescent current and area
 --------------------------
 
-With 1.0 V forced on VOUT and no RF, the IP draws 0.396 uA at tt (schematic blocks with the
+With 1.0 V forced on VOUT and no RF, the IP draws 0.395 uA at tt (schematic blocks with the
 extracted core, quiescent bench): the bias, the comparator (104 nA, over the plan's 50 nA),
 the divider, the limiter stack, the swing clamp's bleed and the pump's reverse path.
 

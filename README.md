@@ -70,18 +70,18 @@ each bench predicts its TUNE code and searches its TRIM code at 27 C.
 | model_agreement (model against the whole circuit) | at most 5 % | 0.26 % | 0.35 % | 0.09 % |
 | vout_sigma (model, 30 mismatch samples) | at most 20 mV | 0.77 mV | | |
 | pg_rise, after trim | 0.80 to 0.95 V | 0.871 V | 0.873 V | 0.882 V |
-| pg_hysteresis, after trim | at least 40 mV | 68.1 mV | 57.5 mV | 84.4 mV |
+| pg_hysteresis, after trim | at least 40 mV | 68.0 mV | 57.5 mV | 84.4 mV |
 | flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.085 | 0.064 | 0.122 |
 | pg_sigma, code 100, 30 samples | at most 25 mV | 14.5 mV | | |
-| bias_startup | at most 20 us | 8.56 us | 8.37 us | 9.01 us |
+| bias_startup | at most 20 us | 8.56 us | 8.42 us | 9.01 us |
 | cold_start (0 V to 1.0 V, -12 dBm) | at most 100 us | 7.30 us | 7.41 us | 8.88 us |
 | cold_start_low_power (0 V to FLAG, -15 dBm) | at most 100 us | 29.0 us | 38.1 us | 28.8 us |
-| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 1.012 / 1.426 V | 0.984 / 1.529 V | 1.076 / 1.244 V |
+| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 1.012 / 1.426 V | 0.984 / 1.529 V | 1.074 / 1.243 V |
 | step_limited (crest, -12 to 0 dBm, 1 MOhm) | at most 1.8 V | 1.560 V | 1.711 V | 1.362 V |
 | step_settled | at most 40 us | 1.40 us | 1.62 us | 1.33 us |
 | gap_limited (crest after a 10 / 30 us gap, 0 dBm, 1 MOhm) | at most 1.8 V | 1.586 / 1.599 V | 1.733 / 1.749 V | 1.382 / 1.363 V |
 | gap_stress (from the cut to 20 us after the return) | at most 1.98 V | 1.701 / 1.697 V | 1.764 / 1.769 V | 1.621 / 1.550 V |
-| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.396 uA | | |
+| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.395 uA | | |
 | efficiency_stretch (stretch) | at least 40 % | 33.1 % | | |
 | vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.128 V | | |
 
@@ -209,17 +209,22 @@ make pgtemp     # power-good thresholds at 0, 27 and 70 C
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
-A clean-clone `.ci/run` with an empty HOME took 22 min 40 s on 8 cores here, with the two
-configurations running side by side: `signoff/limitpump.toml` in about 22 minutes, most of
-it in the harvest, cold-start and power-step runs and the model's benches (model_fit runs
-the whole circuit again at each corner, model_spread 30 samples of its block runs), and
-`signoff/lp_rectifier.toml` in about 11 minutes beside it (DRC, LVS, extraction, the core's
-bench and its two faults). Before the model, three runs one configuration after the other
-took 13 to 17 minutes. Of the records outside CI, each 250 us run of `make long`
-took about 12 minutes on one core of a shared machine. `make sweep loads` took 38 minutes:
-the model's sweep 28 to 29 minutes a corner (three corners side by side, two ngspice runs
-each, 36 points of four to eight core runs), then the transistor sweeps 6 minutes (input
-power) and 3.4 minutes (loads), six runs side by side. `make pgtemp` was not timed; the
+A clean-clone `.ci/run` with an empty HOME took 21 min 51 s on this 8-core machine with
+nothing else running; the two configurations side by side held the load average at 8 to 11
+(`uptime` sampled twice during the run). `signoff/limitpump.toml` took about 21.5 minutes, its
+benches 1,281 s, most of it in the whole-circuit runs (harvest, field_gap, cold_start,
+power_step) and the model's benches (model_fit runs the whole circuit again at each corner,
+model_spread 30 samples of its block runs); `signoff/lp_rectifier.toml` ran beside it (DRC,
+LVS, extraction, the core's bench 266 s and its two faults 291 s). The TUNE code from one
+small-signal run in place of a search, a 10 us precharge pass and shorter starts from 0 V
+make room for the six field-gap runs.
+
+Of the records outside CI, each 250 us run of `make long`
+took about 12 minutes on one core of a shared machine. `make sweep loads` took about 21 minutes:
+the model's sweep 14 to 15 minutes a corner (three corners side by side, two ngspice runs
+each, 36 points of four to eight core runs), then the transistor sweeps 3.1 minutes (input
+power) and 2.8 minutes (loads), six runs side by side, on a machine also running other
+benches. `make pgtemp` was not timed; the
 other targets were run in pieces and not timed as a whole.
 
 ## Layout of the project
