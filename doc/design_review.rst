@@ -372,7 +372,10 @@ schematic core). Figures after the fix are from ``signoff run signoff/limitpump.
      - Comparator rebuilt: a 1.5/3 input pair, a W/L 1 mirror, a 3 I_U tail, the
        hysteresis current steered into the tail while FLAG is high, and 20 fF from the
        bias's cascode node to VOUT so that VREF does not droop. FLAG now falls at 0.775,
-       0.794 and 0.761 V at tt, ss_cold and ff_hot
+       0.794 and 0.761 V at tt, ss_cold and ff_hot. On the comparator alone, with VDIV
+       moving at 0.14 V/us, it trips 41 mV late rising and 29 mV late falling against the
+       slow triangle (comparator bench, tt), where the pending ``flag-lag`` read about
+       140 mV
      - ``gap_flag_fall`` (field_gap, 30 us cut at -12 dBm)
    * - 35
      - The bias's start-up latch may not re-arm after a partial brown-out; the datasheet
