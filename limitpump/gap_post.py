@@ -6,7 +6,7 @@ import numpy as np
 
 from limitpump import measure, netlist
 from limitpump.harvest_post import (RunError, internal_drift, ip_devices, main, read_run,
-                                     trace_value, window_stress)
+                                     trace_value, window_nodes)
 
 # the span that the stress figure covers after the carrier returns
 AFTER_RETURN_S = 20e-6
@@ -45,8 +45,9 @@ def figures(folder, corner_temp, pin_dbm=None):
     internal_net, internal = internal_drift(waves, cut)
     devices = ip_devices(folder)
     mos = [(name, pins) for name, pins in devices if len(pins) == netlist.TERMINALS["fet"]]
-    peak, device, pair = window_stress(devices, waves, cut, back + AFTER_RETURN_S)
-    mos_peak, mos_device, mos_pair = window_stress(mos, waves, cut, back + AFTER_RETURN_S)
+    nodes = window_nodes(waves, cut, back + AFTER_RETURN_S)
+    peak, device, pair = measure.stress(devices, nodes)
+    mos_peak, mos_device, mos_pair = measure.stress(mos, nodes)
 
     # FLAG against half of the output: a fall after the cut, a rise after the return
     half = flag - 0.5 * vout

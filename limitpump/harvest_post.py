@@ -71,13 +71,18 @@ def ip_devices(folder):
     return netlist.kit_devices(cells, model, "xip", dict(zip(ports, nets)))
 
 
-def window_stress(devices, waves, start, stop):
-    """Largest voltage across any of the devices within [start, stop], as (value, device, pair)."""
+def window_nodes(waves, start, stop):
+    """{net: voltage within [start, stop]} of every saved node, ground included."""
     time = waves["time"]
     run = (time >= start) & (time <= stop)
     nodes = {name[2:-1]: values[run] for name, values in waves.items() if name.startswith("v(")}
     nodes["0"] = np.zeros(run.sum())
-    return measure.stress(devices, nodes)
+    return nodes
+
+
+def window_stress(devices, waves, start, stop):
+    """Largest voltage across any of the devices within [start, stop], as (value, device, pair)."""
+    return measure.stress(devices, window_nodes(waves, start, stop))
 
 
 def ip_stress(folder, waves, *windows):
