@@ -74,8 +74,8 @@ layout:
 # each block's shortest bench at the crossings of crossings/limitpump.toml, outside CI,
 # then the start from 0 V at -12 and -15 dBm there; results in build/crossings/*.txt, summarised
 # in doc/crossings.rst. Four starts side by side.
-CROSSINGS := ss_cold_low ff_hot_high tt_low tt_high sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := limiter bias_start pg_threshold tune_rule trim_float
+CROSSINGS := ss_cold_low ss_hot_low ff_hot_high ff_cold_high tt_low tt_high sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := limiter bias_start pg_threshold pg_events tune_rule trim_float
 crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
@@ -91,15 +91,19 @@ crossings:
 	$(SIGNOFF) sim crossings/limitpump.toml harvest --corner sf_cold --at pin_dbm=-12 --out build/crossings/harvest.sf_cold \
 	  > build/crossings/harvest.sf_cold.txt 2>&1
 
-# the field gap outside CI: the flag's return after a 5 us cut at -12 dBm at the locked
-# corners, and the 0 dBm gaps at the crossings; three benches side by side, each two runs
-GAP_CROSSINGS := ss_cold_low ff_hot_high sf_cold sf_hot fs_cold fs_hot tt_low tt_high
+# the field gap outside CI: brown-outs of every depth at -12 dBm and a short cut at 0 dBm into
+# 100 kOhm at the locked corners, and the 0 dBm gaps into 1 MOhm at the crossings; three
+# benches side by side
+GAP_CROSSINGS := ss_cold_low ss_hot_low ff_hot_high ff_cold_high sf_cold sf_hot fs_cold fs_hot tt_low tt_high
 gaps:
 	mkdir -p build/gaps
-	( for corner in tt ss_cold ff_hot; do echo "signoff/limitpump.toml $$corner -12 100e3 5"; done; \
-	  for corner in $(GAP_CROSSINGS); do echo "crossings/limitpump.toml $$corner 0 1e6 10,30"; done ) | \
+	( for corner in tt ss_cold ff_hot; do \
+	    echo "signoff/limitpump.toml $$corner -12 100e3 5,7,15 cuts"; \
+	    echo "signoff/limitpump.toml $$corner 0 100e3 8 short"; \
+	  done; \
+	  for corner in $(GAP_CROSSINGS); do echo "crossings/limitpump.toml $$corner 0 1e6 10,30 field"; done ) | \
 	xargs -P 3 -L 1 sh -c '$(SIGNOFF) sim $$0 field_gap --corner $$1 --at pin_dbm=$$2 --at rload=$$3 --at gap_us=$$4 \
-	  --out build/gaps/$$1.$$2 > build/gaps/$$1.$$2.txt 2>&1'
+	  --out build/gaps/$$1.$$5 > build/gaps/$$1.$$5.txt 2>&1'
 
 # 30 mismatch samples of the trimmed detector at each locked corner
 mismatch:

@@ -9,8 +9,9 @@ LimitPump field gap: the carrier cut and restored onto the charged store
 
 .ic v(VOUT)={vstart}
 
-* gap length, read back in the control section
+* gap length and input power, read back in the control section
 VGU gapus 0 {gap_us}
+VPD pdbm 0 {pin_dbm}
 
 .control
 set num_threads=1
@@ -22,30 +23,36 @@ let tunecode = 0
 let cuncut = 0
 let ttune = 0
 let gapsec = 0
+let settle = 30e-6
 
 tran 1n 2n
 let tcorner = v(tc)[0]
 let gapsec = v(gapus)[0]*1e-6
+* below the clamp's onset the precharge lands within a few mV, and 15 us settle the pump's
+* inner nodes; at 0 dBm the limiter's gate needs the full 30 us
+if v(pdbm)[0] < -6
+  let settle = 15e-6
+end
 destroy all
 
 .include trim_search.sp
 .include tune_predict.sp
 .include precharge_search.sp
 
-* settled for 30 us, the carrier cut for gap_us, then 20 us after its return
+* settled for 15 or 30 us, the carrier cut for gap_us, then 20 us after its return
 alterparam rfmode=1
 alterparam rhold=1e15
 alterparam icmode=1
 alterparam vpre=$&vpre
-alterparam tcut=30u
+alterparam tcut=$&settle
 alterparam gap=$&gapsec
 reset
 option temp=$&tcorner
-let tback = 30e-6 + 10e-9 + gapsec
+let tback = settle + 10e-9 + gapsec
 let tstop = tback + 20e-6
 echo "trace measured load $&loadohm"
 echo "trace measured start 0"
-echo "trace measured cut 30e-6"
+echo "trace measured cut $&settle"
 echo "trace measured return $&tback"
 echo "trace measured stop $&tstop"
 tran 1n $&tstop 0 0.35n

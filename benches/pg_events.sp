@@ -4,16 +4,20 @@ LimitPump power-good detector through field events
 .param trise=0.5u
 * each event starts at tev, the detector settled at the starting level
 .param tev=60u
+.param vfloor=0.8
+.param tdip={5e-6*ln(1.44/vfloor)}
 
 * rail shapes: 0 slow trim ramp; 1 a field return (fall to 1.04 V over 10 us, rise to
 * 1.61 V in trise); 2 a discharge with tau 5 us from 1.44 V; 3 a dip to 0.57 V over 5 us
-* and back to 1.3 V in 3 us. Each event shape starts from 0 V, ramped over 10 us.
+* and back to 1.3 V in 3 us; 4 the discharge of 2 stopped at vfloor, then back to 1.44 V
+* with tau 0.3 us. Each event shape starts from 0 V, ramped over 10 us.
 VS0 src0 0 pwl(0 0 35u 0.7 45u 0.7 220u 1.05)
 VS1 src1 0 pwl(0 0 10u 1.3 {tev} 1.3 {tev+10u} 1.04 {tev+10u+trise} 1.61)
 BS2 src2 0 V=1.44*min(time/10e-6,1)*exp(-max(time-{tev},0)/5e-6)
 VS3 src3 0 pwl(0 0 10u 1.3 {tev} 1.3 {tev+5u} 0.57 {tev+8u} 1.3)
+BS4 src4 0 V=time<{tev+tdip}?v(src2):1.44-(1.44-{vfloor})*exp(-(time-{tev+tdip})/0.3e-6)
 * shapes picked by range: after alterparam, shape==3 read false
-BR VOUT_SRC 0 V={(shape<0.5)*v(src0)+(abs(shape-1)<0.5)*v(src1)+(abs(shape-2)<0.5)*v(src2)+(shape>2.5)*v(src3)}
+BR VOUT_SRC 0 V={(shape<0.5)*v(src0)+(abs(shape-1)<0.5)*v(src1)+(abs(shape-2)<0.5)*v(src2)+(abs(shape-3)<0.5)*v(src3)+(shape>3.5)*v(src4)}
 RS VOUT_SRC VOUT 100
 
 XB VOUT VREF NBIAS 0 lp_bias
@@ -50,6 +54,8 @@ let flag_min_ratio = 0
 let settled_ratio = 0
 let fall_vout_v = 0
 let reassert_us = 1000
+let reassert_vout_v = 0
+let dip_mid_us = 1000
 let dip_low_ratio = 1
 
 * (a) field return, rise in 0.5 us and in 0.2 us; lowest flag over output from the
@@ -125,6 +131,8 @@ if frset > 0.9
     if halfafter > 0
       meas tran trise when half=0 rise=1 from=$&tfrom
       let reassert_us = (trise-65e-6)*1e6
+      meas tran vreassert find v(vout) at=trise
+      let reassert_vout_v = vreassert
     end
   end
 end
@@ -133,9 +141,59 @@ if settled_ratio > frset
 end
 destroy all
 
+* (d) the discharge of (b) stopped 3 to 30 mV above and below the output where FLAG fell
+* there, then a fast return: the longest stretch of FLAG between 0.1 and 0.9 of the output
+if fall_vout_v > 0
+  let dip_mid_us = 0
+  let vedge = fall_vout_v
+  foreach offset 0.03 0.01 0.003 -0.003 -0.01 -0.03
+    let floorlevel = vedge + $offset
+    alterparam shape=4
+    alterparam vfloor=$&floorlevel
+    reset
+    option temp=$&tcorner
+    save v(vout) v(flag)
+    tran 10n 90u 0 10n
+    linearize
+    let fr = v(flag)/(v(vout)+1e-6)
+    meas tran dlow min v(vout) from=60u to=90u
+    let n = length(time)
+    let k = 0
+    let tmid = -1
+    let longest = 0
+    while k < n
+      if time[k] >= 60e-6
+        if fr[k] > 0.1
+          if fr[k] < 0.9
+            if tmid < 0
+              let tmid = time[k]
+            end
+            if time[k] - tmid > longest
+              let longest = time[k] - tmid
+            end
+          else
+            let tmid = -1
+          end
+        else
+          let tmid = -1
+        end
+      end
+      let k = k + 1
+    end
+    let longest_us = longest*1e6
+    echo "trace dip floor $&dlow middle_us $&longest_us"
+    if longest_us > dip_mid_us
+      let dip_mid_us = longest_us
+    end
+    destroy all
+  end
+end
+
 echo "flag_min_ratio = $&flag_min_ratio"
 echo "fall_vout_v = $&fall_vout_v"
 echo "reassert_us = $&reassert_us"
+echo "reassert_vout_v = $&reassert_vout_v"
+echo "dip_mid_us = $&dip_mid_us"
 echo "dip_low_ratio = $&dip_low_ratio"
 echo "settled_ratio = $&settled_ratio"
 .endc

@@ -1,14 +1,14 @@
 * lp_divider: trimmed res_high_po divider of VOUT
-* 8.33 MOhm at code 100, 120 nA at 1.0 V; VDIV/VOUT from 0.798 (code 000) to 0.645 (code 111)
+* 8.31 MOhm at code 100, 120 nA at 1.0 V; VDIV/VOUT from 0.843 (code 000) to 0.671 (code 111)
 .subckt lp_divider VOUT VDIV TRIM0 TRIM1 TRIM2 GND
 
 * trim segments at the VOUT end
-* A set bit opens its switch and raises the threshold by one, two or four 26 mV steps.
+* A set bit opens its switch and raises the threshold by one, two or four 30 mV steps.
 * Trim below the tap would give steps growing threefold from code 000 to 111.
-* each is 248, 496 or 991 kOhm plus one switch's 12 kOhm
-XT0 VOUT T1 GND sky130_fd_pr__res_high_po w=0.35 l=259.7
-XT1 T1 T2 GND sky130_fd_pr__res_high_po w=0.35 l=508.4
-XT2 T2 T3 GND sky130_fd_pr__res_high_po w=0.35 l=1005.8
+* each is 263, 526 or 1052 kOhm plus one switch's 11 kOhm
+XT0 VOUT T1 GND sky130_fd_pr__res_high_po w=0.35 l=274.0
+XT1 T1 T2 GND sky130_fd_pr__res_high_po w=0.35 l=538.0
+XT2 T2 T3 GND sky130_fd_pr__res_high_po w=0.35 l=1066.0
 
 * trim switches, source on the upper node
 * Gate drive is all of VOUT. L 1 um: 3 nA off at ff and 70 C, a sixteenth of what
@@ -37,23 +37,26 @@ XI0N K0 TRIM0 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0
 XK0 TRIM0 K0 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC0 TRIM0 GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* fixed part above the tap, 1.45 MOhm
+* fixed part above the tap, 1.12 MOhm
 * n-well at VOUT
-XRT1 T3 T4 VOUT sky130_fd_pr__res_high_po w=0.35 l=725.8
-XRT2 T4 VDIV VOUT sky130_fd_pr__res_high_po w=0.35 l=725.8
+XRT1 T3 T4 VOUT sky130_fd_pr__res_high_po w=0.35 l=563.0
+* centring resistor, 0.11 mV/um
+* Sets code 100 at tt to 0.886 V, 11 mV over 0.875 V, so that codes 001 and 110 reach both
+* ends of the process spread. A move of the comparator's offset is undone here alone.
+XRT2 T4 VDIV VOUT sky130_fd_pr__res_high_po w=0.35 l=561.1
 
-* below the tap, 5.86 MOhm
+* below the tap, 6.11 MOhm
 * The upper 55 % lies in the same n-well at VOUT. Its poly-to-well charge feeds the string
 * as VOUT rises and cancels most of the lag that the grounded rest gives the tap.
-XRB1 VDIV B1 VOUT sky130_fd_pr__res_high_po w=0.35 l=807.3
-XRB2 B1 B2 VOUT sky130_fd_pr__res_high_po w=0.35 l=807.3
-XRB3 B2 B3 VOUT sky130_fd_pr__res_high_po w=0.35 l=807.3
-XRB4 B3 B4 VOUT sky130_fd_pr__res_high_po w=0.35 l=807.3
+XRB1 VDIV B1 VOUT sky130_fd_pr__res_high_po w=0.35 l=844.1
+XRB2 B1 B2 VOUT sky130_fd_pr__res_high_po w=0.35 l=844.1
+XRB3 B2 B3 VOUT sky130_fd_pr__res_high_po w=0.35 l=844.1
+XRB4 B3 B4 VOUT sky130_fd_pr__res_high_po w=0.35 l=844.1
 * grounded part
-XRB5 B4 B5 GND sky130_fd_pr__res_high_po w=0.35 l=660.4
-XRB6 B5 B6 GND sky130_fd_pr__res_high_po w=0.35 l=660.4
-XRB7 B6 B7 GND sky130_fd_pr__res_high_po w=0.35 l=660.4
-XRB8 B7 GND GND sky130_fd_pr__res_high_po w=0.35 l=660.4
+XRB5 B4 B5 GND sky130_fd_pr__res_high_po w=0.35 l=690.5
+XRB6 B5 B6 GND sky130_fd_pr__res_high_po w=0.35 l=690.5
+XRB7 B6 B7 GND sky130_fd_pr__res_high_po w=0.35 l=690.5
+XRB8 B7 GND GND sky130_fd_pr__res_high_po w=0.35 l=690.5
 
 * estimated wire loads
 CWD VDIV GND 10f
