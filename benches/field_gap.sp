@@ -24,14 +24,17 @@ let cuncut = 0
 let ttune = 0
 let gapsec = 0
 let settle = 30e-6
+let after = 20e-6
 
 tran 1n 2n
 let tcorner = v(tc)[0]
 let gapsec = v(gapus)[0]*1e-6
 * below the clamp's onset the precharge lands within a few mV, and 15 us settle the pump's
-* inner nodes; at 0 dBm the limiter's gate needs the full 30 us
+* inner nodes; at 0 dBm the limiter's gate needs the full 30 us. After a brown-out at
+* -12 dBm FLAG waits for the bias to restart and VREF to settle, up to 25 us at ss_cold.
 if v(pdbm)[0] < -6
   let settle = 15e-6
+  let after = 35e-6
 end
 destroy all
 
@@ -39,7 +42,7 @@ destroy all
 .include tune_predict.sp
 .include precharge_search.sp
 
-* settled for 15 or 30 us, the carrier cut for gap_us, then 20 us after its return
+* settled for 15 or 30 us, the carrier cut for gap_us, then 35 or 20 us after its return
 alterparam rfmode=1
 alterparam rhold=1e15
 alterparam icmode=1
@@ -49,7 +52,7 @@ alterparam gap=$&gapsec
 reset
 option temp=$&tcorner
 let tback = settle + 10e-9 + gapsec
-let tstop = tback + 20e-6
+let tstop = tback + after
 echo "trace measured load $&loadohm"
 echo "trace measured start 0"
 echo "trace measured cut $&settle"

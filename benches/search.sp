@@ -20,7 +20,8 @@ BT tc 0 V=temper
 .nodeset v(XIP.Xbias.MIRROR)={0.56*vstart} v(XIP.Xbias.RUN)={vstart} v(XIP.Xbias.START)=0
 .nodeset v(XIP.Xbias.CASCODE)=0.24 v(XIP.Xbias.SOURCE)=0.11
 .nodeset v(XIP.Xcomp.D)={0.56*vstart} v(XIP.Xcomp.X)={0.15*vstart} v(FLAG)={vstart} v(XIP.Xcomp.HOLD)=0
-.nodeset v(XIP.Xcomp.TAIL)=0.15 v(XIP.Xcomp.READY)={0.62*vstart} v(XIP.Xcomp.GO)={vstart} v(XIP.Xcomp.VLOW)=0
+.nodeset v(XIP.Xcomp.TAIL)=0.15 v(XIP.Xcomp.READY)={0.62*vstart} v(XIP.Xcomp.TIMER)={vstart} v(XIP.Xcomp.VLOW)=0
+.nodeset v(XIP.Xcomp.ABOVE)={vstart} v(XIP.Xcomp.BELOW)=0 v(XIP.Xcomp.RELEASE)={vstart} v(XIP.Xcomp.ARMED)={vstart} v(XIP.Xcomp.DISARMED)=0
 .nodeset v(XIP.Xrect.v1)={0.7*vstart} v(XIP.RF_P)={0.7*vstart} v(XIP.RF_N)={0.7*vstart}
 .nodeset v(XIP.Xrect.ga1)={0.43*vstart} v(XIP.Xrect.gb1)={0.43*vstart}
 .nodeset v(XIP.Xrect.ga2)={0.68*vstart} v(XIP.Xrect.gb2)={0.68*vstart}

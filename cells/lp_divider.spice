@@ -1,14 +1,15 @@
 * lp_divider: trimmed res_high_po divider of VOUT
-* 8.31 MOhm at code 100, 120 nA at 1.0 V; VDIV/VOUT from 0.843 (code 000) to 0.671 (code 111)
+* 8.7 MOhm at code 100, 115 nA at 1.0 V; VDIV/VOUT from 0.817 (code 000) to 0.639 (code 111)
 .subckt lp_divider VOUT VDIV TRIM0 TRIM1 TRIM2 GND
 
 * trim segments at the VOUT end
-* A set bit opens its switch and raises the threshold by one, two or four 30 mV steps.
+* A set bit opens its switch and raises the threshold by one, two or four 31 mV steps.
+* Steps under 30 mV left ss_cold_low or ff_hot_high at an end code (doc/failures.rst).
 * Trim below the tap would give steps growing threefold from code 000 to 111.
-* each is 263, 526 or 1052 kOhm plus one switch's 11 kOhm
-XT0 VOUT T1 GND sky130_fd_pr__res_high_po w=0.35 l=274.0
-XT1 T1 T2 GND sky130_fd_pr__res_high_po w=0.35 l=538.0
-XT2 T2 T3 GND sky130_fd_pr__res_high_po w=0.35 l=1066.0
+* each is 295, 580 or 1148 kOhm plus one switch's 11 kOhm
+XT0 VOUT T1 GND sky130_fd_pr__res_high_po w=0.35 l=307.0
+XT1 T1 T2 GND sky130_fd_pr__res_high_po w=0.35 l=603.0
+XT2 T2 T3 GND sky130_fd_pr__res_high_po w=0.35 l=1194.0
 
 * trim switches, source on the upper node
 * Gate drive is all of VOUT. L 1 um: 3 nA off at ff and 70 C, a sixteenth of what
@@ -43,7 +44,7 @@ XRT1 T3 T4 VOUT sky130_fd_pr__res_high_po w=0.35 l=563.0
 * centring resistor, 0.11 mV/um
 * Sets code 100 at tt to 0.886 V, 11 mV over 0.875 V, so that codes 001 and 110 reach both
 * ends of the process spread. A move of the comparator's offset is undone here alone.
-XRT2 T4 VDIV VOUT sky130_fd_pr__res_high_po w=0.35 l=561.1
+XRT2 T4 VDIV VOUT sky130_fd_pr__res_high_po w=0.35 l=808.0
 
 * below the tap, 6.11 MOhm
 * The upper 55 % lies in the same n-well at VOUT. Its poly-to-well charge feeds the string
