@@ -3,9 +3,10 @@ Crossings
 
 The locked corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and
 ff_hot (ff, 70 C, resistors and capacitors low). The specification's ranges also allow
-their crossings, which ``crossings/limitpump.toml`` adds as corners of its own: ss at 0 C
-with low passives (ss_cold_low), ff at 70 C with high passives (ff_hot_high), tt with low
-and with high passives (tt_low, tt_high), and sf and fs at 0 C and 70 C. Each bench finds
+their crossings, which ``crossings/limitpump.toml`` adds as corners of its own: ss with low
+passives at 0 C and 70 C (ss_cold_low, ss_hot_low), ff with high passives at 70 C and 0 C
+(ff_hot_high, ff_cold_high), tt with low and with high passives (tt_low, tt_high), and sf
+and fs at 0 C and 70 C. Each bench finds
 its own TUNE and TRIM codes at 27 C for its process and passives, as the locked corners
 do (TUNE by the datasheet's prediction). ``make crossings`` runs each block's shortest bench
 there and the start from 0 V, and ``make gaps`` the field gaps, outside CI. The block
@@ -41,10 +42,18 @@ the current at 1.0 V.
      - 1.531
      - 1.769
      - 41
+   * - ss_hot_low
+     - 1.298
+     - 1.597
+     - 111
    * - ff_hot_high
      - 1.164
      - 1.414
      - 143
+   * - ff_cold_high
+     - 1.387
+     - 1.588
+     - 58
    * - tt_low
      - 1.385
      - 1.627
@@ -134,8 +143,9 @@ Power-good detector
 ``signoff sim crossings/limitpump.toml pg_threshold --corner C``: the code the search
 picks, its threshold at 27 C, and at the corner's temperature the rise (0.80 to 0.95 V),
 the hysteresis (at least 40 mV), the highest flag over output on the ramps from 0 V (at
-most 0.25), and the divider's lag behind k VOUT on the 0.2 V/us ramp. The locked corners
-are from ``signoff run``, the crossings from ``make crossings``.
+most 0.25), and the divider's lag behind k VOUT on the 0.2 V/us ramp. The thirteen rows
+are from one set of runs of the cells as committed (schematic), made before the sign-off
+run; ``signoff run`` gave the same figures at the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -148,89 +158,107 @@ are from ``signoff run``, the crossings from ``make crossings``.
      - Early flag
      - Lag (mV)
    * - tt
-     - 010
-     - 0.8711
-     - 0.8711
-     - 68.0
-     - 0.085
-     - 12.1
+     - 100
+     - 0.8861
+     - 0.8861
+     - 53.8
+     - 0.088
+     - 9.0
    * - ss_cold
-     - 001
-     - 0.8769
-     - 0.8730
-     - 57.5
-     - 0.064
-     - 44.8
+     - 010
+     - 0.8615
+     - 0.8613
+     - 49.7
+     - 0.070
+     - 39.1
    * - ff_hot
-     - 011
-     - 0.8724
-     - 0.8816
-     - 84.4
-     - 0.122
-     - 8.6
-   * - ss_cold_low
-     - 000
-     - 0.9050
-     - 0.8955
-     - 57.1
-     - 0.076
-     - 63.4
-   * - ff_hot_high
      - 101
-     - 0.8754
-     - 0.8780
-     - 89.3
-     - 0.104
-     - 15.1
+     - 0.8882
+     - 0.8985
+     - 62.6
+     - 0.115
+     - 7.6
+   * - ss_cold_low
+     - 001
+     - 0.8868
+     - 0.8809
+     - 49.6
+     - 0.083
+     - 58.8
+   * - ss_hot_low
+     - 001
+     - 0.8868
+     - 0.8991
+     - 55.4
+     - 0.083
+     - 19.7
+   * - ff_hot_high
+     - 110
+     - 0.8649
+     - 0.8710
+     - 64.0
+     - 0.101
+     - 17.9
+   * - ff_cold_high
+     - 110
+     - 0.8649
+     - 0.8672
+     - 53.2
+     - 0.097
+     - 16.1
    * - tt_low
-     - 001
-     - 0.8727
-     - 0.8727
-     - 66.3
-     - 0.092
-     - 16.2
-   * - tt_high
      - 011
-     - 0.8770
-     - 0.8770
-     - 70.4
-     - 0.078
-     - 7.2
-   * - sf_cold
-     - 100
-     - 0.8767
-     - 0.8736
-     - 69.5
-     - 0.067
-     - 19.6
-   * - sf_hot
-     - 100
-     - 0.8767
-     - 0.8839
-     - 83.1
-     - 0.067
+     - 0.8875
+     - 0.8875
+     - 52.9
+     - 0.096
      - 12.4
+   * - tt_high
+     - 100
+     - 0.8624
+     - 0.8624
+     - 53.3
+     - 0.081
+     - 12.7
+   * - sf_cold
+     - 101
+     - 0.8638
+     - 0.8644
+     - 57.7
+     - 0.057
+     - 10.4
+   * - sf_hot
+     - 101
+     - 0.8638
+     - 0.8658
+     - 63.2
+     - 0.060
+     - 9.0
    * - fs_cold
-     - 001
-     - 0.8904
-     - 0.8860
-     - 59.9
-     - 0.143
-     - 6.0
+     - 010
+     - 0.8766
+     - 0.8727
+     - 46.5
+     - 0.139
+     - 9.6
    * - fs_hot
-     - 001
-     - 0.8904
-     - 0.9026
-     - 77.5
-     - 0.163
-     - 4.7
+     - 010
+     - 0.8766
+     - 0.9022
+     - 58.3
+     - 0.158
+     - 5.3
 
-Every corner and crossing meets the three rows. fs_hot, which read 22.1 mV and an early flag
-of 0.90 with the first comparator, now reads 77.5 mV and 0.163: the hysteresis is an NMOS
-current ratio switched by a standard-threshold device, and the pull-up has a series PMOS
-that is off during the start-up hold (``doc/failures.rst``). ss_cold_low sits at the bottom
-of the trim range, 30 mV over 0.875 V at 27 C. The lag column is mostly the comparator's
-input kicked as the bias starts.
+Every corner and crossing meets the three rows, trims within 13.5 mV of 0.875 V at 27 C
+(ss_cold, 13.5 mV under) and picks a code from 001 to 110, so each keeps a step of range
+on both sides; tt picks the untrimmed code 100. ss at 70 C with low passives and ff at
+0 C with high passives take the codes of their process at 27 C, and rise at 0.899 and
+0.867 V. The lowest hysteresis is fs_cold's 46.5 mV: the comparator's hysteresis is a
+ratio of NBIAS mirrors steered by its own outputs. The lag column is mostly the divider
+itself, not the comparator: at ss the trim switches' on-resistance at 0.5 V of VOUT, at
+tt_high the n-well's charge over-compensating the string; with the comparator taken off
+the tap the string alone gave 39 of the 42 mV at ss_cold (divider bench run outside the
+tree).
 
 Mismatch, 30 fixed-seed samples of ``pg_threshold`` with each sample's own code (``make
 mismatch``, ``crossings/mismatch.toml``):

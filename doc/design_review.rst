@@ -405,6 +405,71 @@ schematic core). Figures after the fix are from ``signoff run signoff/limitpump.
        whole-circuit bench uses the predicted code. The uncut die is the cells' default
      - ``tune_predicted`` (tune_rule); ``cold_start_low_power`` and every harvest row
 
+Review of the detector after the field-event fixes
+--------------------------------------------------
+
+After the swing clamp, the rebuilt comparator and bias, the TRIM keepers and the TUNE rule
+landed, a reviewer who had no part in the design read the changed cells and benches, and
+our board fixture ran the IP through brown-outs of every depth (the carrier cut at
+-12 dBm into 100 kOhm for 3 to 15 us, and at 0 dBm for gaps that stop the output just
+above or below the falling threshold). One row was added to the lock for it
+(gap_flag_rise). Figures after the fix are from ``signoff run signoff/limitpump.toml``
+(extracted core) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The hold's release node VLOW follows a return step through its 32 fF, and returns
+       from just above the falling threshold were benched at one gap only. At tt a 3.2 us
+       cut at 0 dBm into 100 kOhm that stopped the output at 0.795 V left FLAG at 0.86 to
+       0.88 of VOUT for 0.14 us
+     - minor
+     - VLOW resets the hold's timer only while the hold is on, so a return step can no
+       longer re-arm it once FLAG is up; only the comparator's own fall re-arms it.
+       ``pg_events`` stops the 5 us discharge 3 to 30 mV above and below the output where
+       FLAG falls there and returns with tau 0.3 us: FLAG spends at most {DIP} us
+       between 0.1 and 0.9 of VOUT at the three corners
+     - ``dip_flag_decided`` (pg_events, every corner; at most 0.1 us)
+   * - 39
+     - The trim range did not reach 0.875 V at ss with low passives (code 000, 0.905 V),
+       and tt used code 010, two under the untrimmed code 100
+     - major
+     - Trim steps of 31 mV at tt and the tap re-centred so that code 100 sits 11 mV over
+       0.875 V at tt. Every corner and crossing now picks a code from 001 to 110 and trims
+       within 13.5 mV at 27 C; ss_hot_low and ff_cold_high are added to the crossings and
+       rise at 0.899 and 0.867 V
+     - ``pg_threshold`` at every crossing (``doc/crossings.rst``)
+   * - 40
+     - FLAG pulses high on the return from a brown-out, below the rising threshold: a
+       10 us cut at -12 dBm took the output to 0.24 V and VREF to 0.28 V, and FLAG rose
+       at 0.686 V of output with VREF at 0.38 V (field_gap, tt, schematic core), then
+       the hold pulled it low again for 17 us
+     - blocker
+     - The hold is re-armed by the comparator's own fall once FLAG has been up, its timer
+       stays reset until the comparator is above again, and it runs only while VREF is
+       over 0.93 of its level. FLAG now first rises after a 10 and a 30 us cut at
+       {RISE} V of output, and stays over {UP} of it
+     - locked ``gap_flag_rise``; ``gap_flag_up`` (field_gap, 10 and 30 us cuts at -12 dBm,
+       every corner); ``make gaps`` for 5 to 15 us cuts
+   * - 41
+     - The comparator's hysteresis is not the cross-coupled positive feedback that the
+       specification describes
+     - major
+     - The comparator is rebuilt: a hysteresis current of 0.23 of the tail is steered
+       between the two branches by the comparator's own buffered outputs, so each switch
+       is off by the whole swing of its gate. Three cross-coupled forms were built or
+       sized and missed at fs, 70 C or at ss and sf, 0 C from 0.75 V
+       (``doc/failures.rst``), so ``comparator-topology`` stays in ``signoff/pending``.
+       The comparator draws 56 nA at 1.0 V, tt, against 104 nA before
+     - every power-good row at every corner and crossing, ``make mismatch``
+
 Found in simulation
 -------------------
 

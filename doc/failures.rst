@@ -232,6 +232,58 @@ TUNE picked by trial on links that can only be cut
    predicted from one measurement of the uncut die, the capacitance across ANT_P and ANT_N
    (``benches/tune_predict.sp``), and the links are cut once.
 
+Flag pulse on a brown-out return
+   Settled at -12 dBm into 100 kOhm and the carrier cut for 10 us, the output fell to
+   0.24 V and VREF to 0.28 V. The hold's delay node followed the falling output, so HOLD
+   stayed low, and on the return the comparator, against a VREF near 0.38 V, decided that
+   VDIV was above it: FLAG rose at 0.686 V of output (field_gap, tt, schematic core) and
+   stayed up about 1 us before the hold caught it. The hold is now re-armed by the
+   comparator's own fall once FLAG has been up (a latch, ARMED), its timer stays reset
+   until the comparator is above again with the hold still on, and the timer runs only
+   while VREF is above 0.93 of its level. Tried first, on the detector alone: resetting the
+   hold on every fall of the comparator (FLAG rose about 10 us after every decision, the
+   trim moved 20 mV and the discharge fall came at 0.741 V at tt), resetting the timer by
+   a pulse at the fall (after a 7 us cut at ff_hot FLAG rose with VREF 4.6 % low), and a
+   VREF monitor at L 4 (VREF 5 % low at FLAG's rise, ff_hot).
+
+Cross-coupled loads, again
+   The hysteresis was to come from cross-coupled positive feedback in the loads. A
+   diode-plus-cross-coupled load of standard-threshold PMOS needs 0.89 V of VSG at 5 nA
+   (W/L 1) at ss and 0 C and 0.92 V at sf and 0 C, above the 0.75 V at which the detector
+   must work. In lvt PMOS the same VSG spans 0.04 V (fs, 70 C) to 0.48 V (sf, 0 C), so no
+   size keeps the off device off at fs_hot with D's headroom at sf_cold; the first cut
+   read 22.1 mV there. Switches gated straight from X and D, a cross-coupled pair on the
+   two branches, lost half of I_H at fs and 70 C, where X less D is only about 50 mV
+   (25 mV of hysteresis at fs_hot, 12 mV at sf_cold from 0.75 V). An NMOS
+   diode-plus-cross-coupled latch fed from PMOS mirrors flipped 0.6 to 1 us after the
+   trip, even at three times the mirror current, and FLAG fell late on a discharge. The
+   cell now steers I_H between the branches from the comparator's buffered outputs, a
+   ratio of NBIAS mirrors, and the specification's wording stays open
+   (``comparator-topology``).
+
+Sizes tried in the rebuilt comparator
+   I_H at 0.25 of the tail brought the discharge fall to 0.745 V at sf_cold (0.23 kept).
+   A W/L 8 mirror put the offset at 95 mV at fs_hot. A 3/3 input pair loaded X and the
+   falling lag grew from 41 to 48 mV. An L 0.35 PMOS in the inverter on X leaked 0.39 uA
+   at fs_hot. An L 8 PMOS in the HOLD inverter coupled the timer to 0.19 V on a 4 V/us
+   ramp (early flag 0.23 at ff_hot). A timer reset device at L 0.5 overlapped FLAG's rise
+   and read the trim thresholds 15 to 21 mV late. Without power-up capacitors the ARMED
+   latch came up set and FLAG rose 7 us late. A 72 fF timer gave a 24.6 us return at
+   ss_cold; 46 fF is kept. With no forced state during the hold, a lagging VREF latched
+   the comparator high at fs_hot, and FLAG rose at the falling threshold.
+
+Trim range off centre
+   With the trim steps near 26 mV, ss_cold_low picked code 000 at 0.905 V and tt code 010;
+   an untrimmed tt die sat 52 mV high. Re-centred with 30 mV steps on the earlier
+   comparator, every corner fitted within 15 mV with codes 001 to 110, by 1.3 mV at worst.
+   The rebuilt comparator's rising offset is 25 mV lower at the input and spreads a little
+   wider over process: at 28 mV steps ss_cold_low and ff_hot_high fell back to codes 000
+   and 111. The steps are now 31 mV at tt (trim segments 12 % longer) and code 100 at tt
+   sits 11 mV over 0.875 V; every corner and crossing trims within 13.5 mV with codes 001
+   to 110 (pg_threshold, ``doc/crossings.rst``). Making the lower string 50 % in the
+   n-well cut tt_high's lag but raised ss_cold's; a capacitive divider on the tap fitted
+   one code only.
+
 Benches
 -------
 
