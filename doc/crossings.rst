@@ -90,7 +90,9 @@ Bias start-up
 ``signoff sim crossings/limitpump.toml bias_start --corner C``, with the bias loaded by the
 comparator and the divider: the time after the output passes 0.8 V at which the
 multiplier's current last enters its final +-10 % band (bias_startup asks at most 20 us).
-The locked corners are from ``signoff run`` (tt 8.56 us, ss_cold 8.42 us, ff_hot 9.01 us).
+The locked corners are from ``signoff run`` (tt 8.96 us, ss_cold 8.67 us, ff_hot
+10.44 us). After the comparator's rebuild only three crossings were rerun; the other
+rows are from the comparator before it and are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -100,42 +102,44 @@ The locked corners are from ``signoff run`` (tt 8.56 us, ss_cold 8.42 us, ff_hot
      - Running current (nA)
      - VREF (V)
    * - ss_cold_low
-     - 8.17
+     - 9.62
      - 76.6
      - 0.673
+   * - ss_hot_low
+     - 9.73
+     - 93.1
+     - 0.681
    * - ff_hot_high
-     - 9.11
+     - 9.33
      - 50.8
      - 0.539
-   * - tt_low
+   * - tt_low (before the rebuild)
      - 8.51
      - 74.5
      - 0.626
-   * - tt_high
+   * - tt_high (before the rebuild)
      - 8.81
      - 49.0
      - 0.587
-   * - sf_cold
+   * - sf_cold (before the rebuild)
      - 5.32
      - 54.0
      - 0.571
-   * - sf_hot
+   * - sf_hot (before the rebuild)
      - 4.61
      - 64.6
      - 0.565
-   * - fs_cold
+   * - fs_cold (before the rebuild)
      - 11.44
      - 55.4
      - 0.641
-   * - fs_hot
+   * - fs_hot (before the rebuild)
      - 12.54
      - 69.9
      - 0.638
 
-Since the start-up latch's device grew to L 20 and the comparator was rebuilt, the starts
-at ss, tt and fs take 2.7 to 10.9 us longer than in the table's first run, and those at sf
-about the same; which of the two changes costs the time was not run apart. fs_hot's
-12.5 us is the longest, under the 20 us of the row.
+The rebuilt comparator's load adds 0.4 to 1.5 us at the corners rerun; the locked corners
+moved from 8.42 to 9.01 us to 8.67 to 10.44 us. ff_cold_high was not run.
 
 Power-good detector
 -------------------
@@ -260,8 +264,11 @@ tt_high the n-well's charge over-compensating the string; with the comparator ta
 the tap the string alone gave 39 of the 42 mV at ss_cold (divider bench run outside the
 tree).
 
-Mismatch, 30 fixed-seed samples of ``pg_threshold`` with each sample's own code (``make
-mismatch``, ``crossings/mismatch.toml``):
+Mismatch, 30 fixed-seed samples of ``pg_threshold`` with each sample's own code. These
+ran with the rebuilt comparator as committed but on the divider as it stood before its
+re-centring (26 mV steps, so other codes), in a design run outside
+the tree (``signoff sim signoff/limitpump.toml pg_threshold --samples 30``); ``make
+mismatch`` was not rerun on the committed tree, and ff_hot was not run.
 
 .. list-table::
    :header-rows: 1
@@ -272,23 +279,19 @@ mismatch``, ``crossings/mismatch.toml``):
      - Worst hysteresis (mV)
      - Worst early flag
    * - tt
-     - 010 x21, 011 x6, 001 x3
-     - 0.8605 to 0.8849
-     - 58.3
-     - 0.103
+     - 100 x19, 011 x10, 101 x2 (with the nominal)
+     - 0.8634 to 0.8880
+     - 47.7
+     - 0.090
    * - ss_cold
-     - 001 x24, 000 x3, 010 x3
-     - 0.8571 to 0.8856
-     - 46.5
-     - 0.078
-   * - ff_hot
-     - 011 x21, 100 x6, 010 x3
-     - 0.8712 to 0.8962
-     - 72.4
-     - 0.138
+     - 010 x17, 011 x11, 001 x2, 100 x1 (with the nominal)
+     - 0.8610 to 0.8873
+     - 44.3
+     - 0.072
 
-The worst sample keeps 6.5 mV over 40 mV at ss_cold. The untrimmed sigma at tt
-(``pg_untrimmed``, 30 samples, signoff run) is 14.5 mV.
+The worst sample keeps 4.3 mV over 40 mV at ss_cold, against 6.5 mV with the earlier
+comparator. The untrimmed sigma at tt (``pg_untrimmed``, 30 samples, signoff run) is
+15.5 mV.
 
 TUNE prediction and TRIM pins
 -----------------------------
@@ -297,7 +300,8 @@ TUNE prediction and TRIM pins
 uncut die's capacitance across ANT_P and ANT_N at 27 C (the datasheet's rule) and compares
 it with a search of the eight codes for the most current into VOUT held at 1.2 V.
 ``trim_float`` leaves the TRIM pins open and reads the code they settle to and the shift of
-the rising threshold against code 100 tied.
+the rising threshold against code 100 tied. The locked corners are from ``signoff run``;
+the TUNE columns do not depend on the detector and were not rerun at the older crossings.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +326,7 @@ the rising threshold against code 100 tied.
      - 1
      - 1
      - 100
-     - 0.00
+     - -0.05
    * - ff_hot
      - 13.62
      - 0.533
@@ -336,41 +340,55 @@ the rising threshold against code 100 tied.
      - 6
      - 6
      - 100
-     - 0.00
+     - 0.03
+   * - ss_hot_low
+     - 13.65
+     - 0.533
+     - 6
+     - 6
+     - 100
+     - 0.01
    * - ff_hot_high
      - 17.52
      - 0.692
      - 1
      - 1
      - 100
-     - 0.00
+     - 0.25
+   * - ff_cold_high
+     - 17.52
+     - 0.692
+     - 1
+     - 1
+     - not run
+     - 
    * - tt_low
      - 13.63
      - 0.533
      - 6
      - 6
-     - 100
+     - 100 (before the rebuild)
      - 0.00
    * - tt_high
      - 17.53
      - 0.692
      - 1
      - 1
-     - 100
+     - 100 (before the rebuild)
      - 0.00
    * - sf_cold, sf_hot
      - 15.47
      - 0.610
      - 3
      - 3
-     - 100
+     - 100 (before the rebuild)
      - 0.00
    * - fs_cold, fs_hot
      - 15.55
      - 0.610
      - 3
      - 3
-     - 100
+     - 100 (before the rebuild)
      - 0.00, 0.03
 
 Whole circuit

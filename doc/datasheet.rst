@@ -87,12 +87,15 @@ closed, wafer test measures the capacitance C7 across ANT_P and ANT_N at 13.56 M
 with C7typ = 15.51 pF and s = 0.6095 pF, the uncut capacitance and the step of a typical
 die (tt, ``tune_rule``). The rule is the code whose tank capacitance meets that of a
 typical die at code 3; each step scales with the die's own MIM. At the three corners and
-the eight crossings it gives the code that drives the most current into VOUT held at
+the ten crossings it gives the code that drives the most current into VOUT held at
 1.2 V at -12 dBm (row tune_predicted, ``doc/crossings.rst``), and every whole-circuit
 bench runs with it.
 
-TRIM is the code whose rising threshold lies nearest 0.875 V. Each TRIM pin has a keeper
-and a MIM unit that hold the untrimmed code 100 when it is left open; a tie overrides it.
+TRIM is the code whose rising threshold lies nearest 0.875 V. A set bit raises the
+threshold by one, two or four steps of 31 mV (tt); a typical die needs no trim, and every
+process corner and crossing trims within 13.5 mV with a code from 001 to 110
+(``doc/crossings.rst``). Each TRIM pin has a keeper and a MIM unit that hold the untrimmed
+code 100 when it is left open; a tie overrides it.
 
 .. list-table::
    :header-rows: 1
@@ -104,15 +107,15 @@ and a MIM unit that hold the untrimmed code 100 when it is left open; a tie over
    * - tt
      - 15.51
      - 3 (steps 0 and 1)
-     - 010 (TRIM1)
+     - 100 (TRIM2)
    * - ss, high R and C
      - 17.55
      - 1 (step 0)
-     - 001 (TRIM0)
+     - 010 (TRIM1)
    * - ff, low R and C
      - 13.61
      - 6 (steps 1 and 2)
-     - 011 (TRIM1, TRIM0)
+     - 101 (TRIM2, TRIM0)
 
 Operating conditions
 --------------------
@@ -154,14 +157,14 @@ signoff/limitpump.toml``; bench names are its benches.
      - 
      - 1.264
      - 1.441
-     - 1.554
+     - 1.555
      - V
      - extracted (signoff, harvest)
    * - Output, mean
      - 
      - 1.272
-     - 1.446
-     - 1.558
+     - 1.447
+     - 1.559
      - V
      - extracted (signoff, harvest)
    * - Output, mean
@@ -174,29 +177,29 @@ signoff/limitpump.toml``; bench names are its benches.
    * - Model against transistors, output
      - 
      - 0.09
-     - 0.26
-     - 0.35
+     - 0.25
+     - 0.34
      - %
      - model and extracted (signoff, model_fit)
    * - Output sigma, mismatch
      - tt, 30 samples
      - 
-     - 0.77
+     - 0.76
      - 
      - mV
      - model (signoff, model_spread)
    * - Efficiency, DC out over available
      - 
-     - 25.6
-     - 33.1
+     - 25.7
+     - 33.2
      - 38.5
      - %
      - extracted (signoff, harvest)
    * - Ripple, peak to peak
      - 
-     - 8.7
-     - 10.7
-     - 14.8
+     - 8.6
+     - 10.8
+     - 14.9
      - mV
      - extracted (signoff, harvest)
    * - Ripple, I / (2 f C)
@@ -209,7 +212,7 @@ signoff/limitpump.toml``; bench names are its benches.
    * - Output at -15 dBm
      - tt
      - 
-     - 1.128
+     - 1.131
      - 
      - V
      - extracted (signoff, harvest)
@@ -236,21 +239,21 @@ signoff/limitpump.toml``; bench names are its benches.
      - extracted (signoff, harvest stress_run_v)
    * - Crest through a step to 0 dBm
      - from -12 dBm, 1 MOhm
-     - 1.362
+     - 1.363
      - 1.560
      - 1.711
      - V
      - extracted (signoff, power_step)
    * - Settling after that step, 5 mV
      - from -12 dBm, 1 MOhm
-     - 1.33
      - 1.40
-     - 1.62
+     - 1.40
+     - 1.55
      - us
      - extracted (signoff, power_step)
    * - Largest device voltage through that step
      - from -12 dBm, 1 MOhm
-     - 1.494
+     - 1.493
      - 1.634
      - 1.755
      - V
@@ -264,16 +267,16 @@ signoff/limitpump.toml``; bench names are its benches.
      - extracted (signoff, field_gap)
    * - Largest device voltage, gap until 20 us after the return
      - 0 dBm, 1 MOhm, 10 and 30 us
-     - 1.621
+     - 1.620
      - 1.701
-     - 1.769
+     - 1.768
      - V
      - extracted (signoff, field_gap)
    * - Output with the limiter taken out
      - 
-     - 1.340
-     - 1.570
-     - 1.644
+     - 1.341
+     - 1.572
+     - 1.646
      - V
      - model (signoff, model_fit), the pump extrapolated above its runs
    * - Limiter onset, 1 uA
@@ -285,57 +288,64 @@ signoff/limitpump.toml``; bench names are its benches.
      - schematic (signoff, limiter)
    * - Power-good rising threshold, trimmed
      - 
-     - 0.871
-     - 0.871
-     - 0.882
+     - 0.861
+     - 0.886
+     - 0.899
      - V
      - schematic (signoff, pg_threshold)
    * - Power-good hysteresis, trimmed
      - 
-     - 57.5
-     - 68.0
-     - 84.4
+     - 49.7
+     - 53.8
+     - 62.6
      - mV
      - schematic (signoff, pg_threshold)
    * - Power-good rising threshold sigma
      - code 100, tt, 30 samples
      - 
-     - 14.5
+     - 15.5
      - 
      - mV
      - schematic (signoff, pg_untrimmed)
    * - FLAG over VOUT while VOUT ramps 0.2 to 0.75 V
      - 
-     - 0.064
-     - 0.085
-     - 0.122
+     - 0.070
+     - 0.088
+     - 0.115
      - 
      - schematic (signoff, pg_threshold)
    * - Lowest FLAG over VOUT through a 10 us gap
      - 0 dBm, 1 MOhm
+     - 0.939
+     - 0.953
      - 0.961
-     - 0.970
-     - 0.974
      - 
      - extracted (signoff, field_gap)
    * - VOUT where FLAG falls, carrier cut
      - -12 dBm, 100 kOhm
-     - 0.761
      - 0.775
-     - 0.794
+     - 0.799
+     - 0.799
+     - V
+     - extracted (signoff, field_gap)
+   * - VOUT at FLAG's first rise after a 10 or 30 us cut
+     - -12 dBm, 100 kOhm
+     - 1.258
+     - 1.442
+     - 1.565
      - V
      - extracted (signoff, field_gap)
    * - Bias start-up after VOUT passes 0.8 V
      - 
-     - 8.42
-     - 8.56
-     - 9.01
+     - 8.67
+     - 8.96
+     - 10.44
      - us
      - schematic (signoff, bias_start)
    * - Quiescent current
      - 1.0 V on VOUT, no RF, tt
      - 
-     - 0.395
+     - 0.342
      - 
      - uA
      - extracted (signoff, quiescent)
@@ -354,44 +364,50 @@ VOUT through a band-pass from VOUT, and a swing clamp on a gate of its own bound
 within a carrier cycle whatever VOUT did before, so a step of the input from -12 to 0 dBm
 crests at 1.711 V at ss_cold, and the return of the carrier after a gap at 1.749 V.
 
-FLAG through a field gap (extracted, field_gap; the 5 us cut from ``make gaps``, the others
-from signoff). The flag falls only through its falling threshold: through a 10 us gap at
-0 dBm the output stays above it and FLAG stays high. When the output discharges through
-100 kOhm after the carrier is cut (about 0.16 V/us through the threshold), FLAG falls
-through half of VOUT with VOUT at the figure below. Return is the time from the carrier's
-return to FLAG rising through half of VOUT.
+FLAG through a field gap (extracted, field_gap in the signoff run). The flag falls only
+through its falling threshold: through a 10 us gap at 0 dBm the output stays above it and
+FLAG stays high. When the output discharges through 100 kOhm after the carrier is cut
+(about 0.16 V/us through the threshold), FLAG falls through half of VOUT with VOUT at the
+figure below, and the comparator's fall re-arms the start-up hold. On the return FLAG
+waits for the bias to restart, for VREF to come within 7 % of its level and then for the
+hold's timer, so it rises only once VOUT is well above the rising threshold, whatever
+depth the output fell to. Return is the time from the carrier's return to FLAG rising
+through half of VOUT; VREF is the time until its period means stay within 2 % of their
+level before the cut.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Lowest FLAG / VOUT, 10 us gap at 0 dBm
-     - VOUT at the fall, cut at -12 dBm (V)
-     - Fall after the cut (us)
-     - Return after a 5 us cut, -12 dBm (us)
-     - Return after a 30 us cut, -12 dBm (us)
+     - VOUT at the fall (V)
+     - Lowest VOUT, 10 / 30 us cut (V)
+     - VOUT at the rise, 10 / 30 us cut (V)
+     - FLAG return, 10 / 30 us cut (us)
+     - VREF return, 10 / 30 us cut (us)
    * - tt
-     - 0.970
-     - 0.775
-     - 3.25
-     - 1.35
-     - 13.9
+     - 0.799
+     - 0.244 / 0.016
+     - 1.442 / 1.446
+     - 16.2 / 13.2
+     - 6.0 / 5.0
    * - ss_cold
-     - 0.974
-     - 0.794
-     - 4.05
-     - 1.44
-     - 18.6
+     - 0.775
+     - 0.327 / 0.028
+     - 1.554 / 1.565
+     - 31.3 / 13.8
+     - 18.1 / 7.4
    * - ff_hot
-     - 0.961
-     - 0.761
-     - 2.22
-     - 1.11
-     - 9.9
+     - 0.794
+     - 0.163 / 0.007
+     - 1.263 / 1.258
+     - 8.4 / 10.3
+     - 2.2 / 7.6
 
-After a 5 us cut the output dips to 0.42 to 0.68 V, under the falling threshold, so FLAG
-falls and then returns. A 30 us cut empties the store (under 30 mV), so
-the return is a start from 0 V.
+The longest return is after a cut that leaves the bias half running: at ss_cold the
+10 us cut stops the output at 0.33 V, and the multiplier creeps back to 2 % of VREF over
+18 us where a start from nothing takes 7 us. A 30 us cut empties the store (under 30 mV),
+so its return is a start from 0 V. FLAG stays over 0.98 of VOUT once it has risen (row
+gap_flag_up). A 10 us gap at 0 dBm into 1 MOhm keeps VREF within 2 % after 0.7 us.
 
 The trimmed thresholds move little over temperature (``make pgtemp``, pg_threshold at 0,
 27 and 70 C, schematic detector trimmed at 27 C, ``doc/results/pg_temperature.csv``):
@@ -519,9 +535,12 @@ runs and is left out.
 Quiescent current and area
 --------------------------
 
-With 1.0 V forced on VOUT and no RF, the IP draws 0.395 uA at tt (schematic blocks with the
-extracted core, quiescent bench): the bias, the comparator (104 nA, over the plan's 50 nA),
-the divider, the limiter stack, the swing clamp's bleed and the pump's reverse path.
+With 1.0 V forced on VOUT and no RF, the IP draws 0.342 uA at tt (schematic blocks with the
+extracted core, quiescent bench, signoff run): the bias, the comparator, the divider
+(115 nA at code 100), the limiter stack, the swing clamp's bleed and the pump's reverse
+path. The comparator alone draws 56 nA with FLAG high and 57 nA with it low at tt, over
+the plan's 50 nA (comparator bench, schematic, a block run outside the sign-off, which
+runs that bench only where a row uses it).
 
 The rectifier core is drawn: 241.75 x 140.38 um, 33,937 um2 (``make layout``). The other
 blocks are not drawn yet. Their MIM alone (C_B and its bank 135 units, C_D 576 units, the
@@ -545,21 +564,28 @@ Each stands in ``signoff/pending`` with its reason.
      - Best
      - Where it stands
    * - Efficiency at -12 dBm into 100 kOhm, tt (stretch, at least 40 %)
-     - 33.1 % (extracted, signoff, harvest)
-     - The inductor halves take 35.5 % of the available power (``make budget``). The
-       model with the limiter taken out reads 39.1 % at tt (model_fit), so the clamp alone
-       cannot reach 40 %.
+     - 33.2 % (extracted, signoff, harvest)
+     - The inductor halves take 35.5 % of the available power (``make budget``, before the
+       detector's rebuild). The model with the limiter taken out reads 39.2 % at tt
+       (model_fit), so the clamp alone cannot reach 40 %.
    * - Comparator current against the plan's 50 nA
-     - 104 nA (schematic, comparator bench, tt)
-     - A tail of three times I_U lets FLAG fall on time on a discharge; the quiescent row
-       is met
+     - 56 nA (schematic, comparator bench, tt)
+     - A tail of two I_U, a hysteresis current of 0.23 of it and the hold's mirror; the
+       quiescent row is met
    * - Comparator hysteresis by cross-coupled positive feedback, as the specification
        describes it
-     - NMOS current ratio switched by X
-     - Cross-coupled lvt PMOS loads lost the hysteresis at fs and 70 C (22.1 mV)
+     - a current of 0.23 of the tail steered by the comparator's own outputs
+     - Three cross-coupled forms missed at fs and 70 C or at ss and sf, 0 C from 0.75 V
+       (``doc/failures.rst``)
    * - VDIV within 1 mV of k VOUT on the 0.2 V/us ramp (plan)
-     - 4.7 to 63.4 mV (schematic, pg_threshold)
-     - Mostly the comparator's input kicked as the bias starts
+     - 5.3 to 58.8 mV (schematic, pg_threshold)
+     - Mostly the divider itself: at ss the trim switches' on-resistance at 0.5 V of VOUT
+   * - Bias re-arm with the loop dead and VOUT up, and VREF's return after a partial
+       brown-out
+     - VREF back within 2 % 18.1 us after a 10 us cut at ss_cold (extracted, signoff,
+       field_gap)
+     - No bench holds VOUT up with the loop dead; the start-up latch fires only when VOUT
+       has fallen
    * - Area against the plan's 0.15 mm2
      - about 0.17 mm2 (estimate)
      - The blocks other than the core are not drawn

@@ -434,7 +434,7 @@ above or below the falling threshold). One row was added to the lock for it
      - VLOW resets the hold's timer only while the hold is on, so a return step can no
        longer re-arm it once FLAG is up; only the comparator's own fall re-arms it.
        ``pg_events`` stops the 5 us discharge 3 to 30 mV above and below the output where
-       FLAG falls there and returns with tau 0.3 us: FLAG spends at most {DIP} us
+       FLAG falls there and returns with tau 0.3 us: FLAG spends at most 0.08 us
        between 0.1 and 0.9 of VOUT at the three corners
      - ``dip_flag_decided`` (pg_events, every corner; at most 0.1 us)
    * - 39
@@ -455,7 +455,7 @@ above or below the falling threshold). One row was added to the lock for it
      - The hold is re-armed by the comparator's own fall once FLAG has been up, its timer
        stays reset until the comparator is above again, and it runs only while VREF is
        over 0.93 of its level. FLAG now first rises after a 10 and a 30 us cut at
-       {RISE} V of output, and stays over {UP} of it
+       1.258 to 1.565 V of output, and stays over 0.987 of it
      - locked ``gap_flag_rise``; ``gap_flag_up`` (field_gap, 10 and 30 us cuts at -12 dBm,
        every corner); ``make gaps`` for 5 to 15 us cuts
    * - 41

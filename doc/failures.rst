@@ -287,6 +287,20 @@ Trim range off centre
 Benches
 -------
 
+Brown-out return past the end of the run
+   The field-gap run ended 20 us after the carrier's return. With the rebuilt hold, FLAG
+   came back 31.3 us after a 10 us cut at ss_cold, so that run had no rise and
+   gap_flag_rise no figure. The -12 dBm runs now settle 15 us before the cut, where the
+   precharge already lands within a few mV, and look 35 us past the return; the 0 dBm
+   runs keep 30 and 20 us for the limiter's gate. A stale operating-point hint on a node
+   the new comparator no longer has (GO) stopped the deck with a syntax error; the hints
+   now name the new nodes.
+
+Crossing starts timed out under load
+   Ten starts from 0 V at the crossings, run at nice 10 beside a sign-off run and a
+   clean-clone CI, passed signoff's 20-minute time-out and gave no figure. They were
+   rerun at -15 dBm only, at normal priority.
+
 Searches at the corner temperature
    ``reset`` reloads the netlist's ``.temp``, so at ss_cold the TUNE and TRIM searches ran
    at 0 C. The harvest post script's temperature check caught it. The decks now set the

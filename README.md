@@ -60,30 +60,31 @@ each bench predicts its TUNE code and searches its TRIM code at 27 C.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| vout_typical, vout_extracted (lowest output, last 5 us) | at least 1.0 V | 1.441 V | 1.554 V | 1.264 V |
-| flag_asserted (FLAG over VOUT) | at least 0.9 | 0.997 | 0.997 | 0.995 |
-| settled_nominal (drift, last 5 us) | at most 5 mV | 0.03 mV | 0.14 mV | 0.03 mV |
+| vout_typical, vout_extracted (lowest output, last 5 us) | at least 1.0 V | 1.441 V | 1.555 V | 1.264 V |
+| flag_asserted (FLAG over VOUT) | at least 0.9 | 0.996 | 0.997 | 0.995 |
+| settled_nominal (drift, last 5 us) | at most 5 mV | 0.04 mV | 0.14 mV | 0.03 mV |
 | vout_limited (highest output, 0 dBm, 1 MOhm) | at most 1.8 V | 1.547 V | 1.694 V | 1.350 V |
 | device_stress (0 dBm, 1 MOhm, settled) | at most 1.98 V | 1.549 V | 1.695 V | 1.405 V |
-| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.06 mV | 0.05 mV | 0.03 mV |
+| settled_limited (0 dBm, 1 MOhm) | at most 5 mV | 0.06 mV | 0.05 mV | 0.02 mV |
 | limiter_onset (1 uA) | at least 1.1 V | 1.375 V | 1.515 V | 1.187 V |
-| model_agreement (model against the whole circuit) | at most 5 % | 0.26 % | 0.35 % | 0.09 % |
-| vout_sigma (model, 30 mismatch samples) | at most 20 mV | 0.77 mV | | |
-| pg_rise, after trim | 0.80 to 0.95 V | 0.871 V | 0.873 V | 0.882 V |
-| pg_hysteresis, after trim | at least 40 mV | 68.0 mV | 57.5 mV | 84.4 mV |
-| flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.085 | 0.064 | 0.122 |
-| pg_sigma, code 100, 30 samples | at most 25 mV | 14.5 mV | | |
-| bias_startup | at most 20 us | 8.56 us | 8.42 us | 9.01 us |
-| cold_start (0 V to 1.0 V, -12 dBm) | at most 100 us | 7.30 us | 7.41 us | 8.88 us |
-| cold_start_low_power (0 V to FLAG, -15 dBm) | at most 100 us | 29.0 us | 38.1 us | 28.8 us |
-| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 1.012 / 1.426 V | 0.984 / 1.529 V | 1.074 / 1.243 V |
-| step_limited (crest, -12 to 0 dBm, 1 MOhm) | at most 1.8 V | 1.560 V | 1.711 V | 1.362 V |
-| step_settled | at most 40 us | 1.40 us | 1.62 us | 1.33 us |
+| model_agreement (model against the whole circuit) | at most 5 % | 0.25 % | 0.34 % | 0.09 % |
+| vout_sigma (model, 30 mismatch samples) | at most 20 mV | 0.76 mV | | |
+| pg_rise, after trim | 0.80 to 0.95 V | 0.886 V | 0.861 V | 0.899 V |
+| pg_hysteresis, after trim | at least 40 mV | 53.8 mV | 49.7 mV | 62.6 mV |
+| flag_low_ramp (FLAG over VOUT, 0.2 to 0.75 V) | at most 0.25 | 0.088 | 0.070 | 0.115 |
+| pg_sigma, code 100, 30 samples | at most 25 mV | 15.5 mV | | |
+| bias_startup | at most 20 us | 8.96 us | 8.67 us | 10.44 us |
+| cold_start (0 V to 1.0 V, -12 dBm) | at most 100 us | 7.30 us | 7.41 us | 8.85 us |
+| cold_start_low_power (0 V to FLAG, -15 dBm) | at most 100 us | 29.8 us | 38.7 us | 30.0 us |
+| cold_start_flag (output at FLAG, -15 / -12 dBm) | at least 0.80 V | 1.019 / 1.433 V | 0.988 / 1.538 V | 1.083 / 1.254 V |
+| step_limited (crest, -12 to 0 dBm, 1 MOhm) | at most 1.8 V | 1.560 V | 1.711 V | 1.363 V |
+| step_settled | at most 40 us | 1.40 us | 1.55 us | 1.40 us |
 | gap_limited (crest after a 10 / 30 us gap, 0 dBm, 1 MOhm) | at most 1.8 V | 1.586 / 1.599 V | 1.733 / 1.749 V | 1.382 / 1.363 V |
-| gap_stress (from the cut to 20 us after the return) | at most 1.98 V | 1.701 / 1.697 V | 1.764 / 1.769 V | 1.621 / 1.550 V |
-| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.395 uA | | |
-| efficiency_stretch (stretch) | at least 40 % | 33.1 % | | |
-| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.128 V | | |
+| gap_stress (from the cut to 20 us after the return) | at most 1.98 V | 1.701 / 1.697 V | 1.764 / 1.768 V | 1.620 / 1.551 V |
+| gap_flag_rise (output at FLAG's first rise after a 10 / 30 us cut, -12 dBm) | at least 0.80 V | 1.442 / 1.446 V | 1.554 / 1.565 V | 1.263 / 1.258 V |
+| quiescent, 1.0 V, no RF | at most 0.5 uA | 0.342 uA | | |
+| efficiency_stretch (stretch) | at least 40 % | 33.2 % | | |
+| vout_low_power_stretch, -15 dBm (stretch) | at least 1.1 V | 1.131 V | | |
 
 The project's own rows, from the same run:
 
@@ -91,18 +92,20 @@ The project's own rows, from the same run:
 | --- | --- | --- | --- | --- |
 | step_stress (largest device voltage through the step) | at most 1.98 V | 1.634 V | 1.755 V | 1.494 V |
 | internal_settled_* (drift of the pump's inner period means, -12 / 0 dBm) | at most 5 mV | 0.75 / 0.89 mV | 1.60 / 1.83 mV | 0.21 / 0.28 mV |
-| gap_flag_held (lowest FLAG over VOUT, 10 us gap, 0 dBm) | at least 0.9 | 0.970 | 0.974 | 0.961 |
-| gap_flag_fall (VOUT where FLAG falls, 30 us cut, -12 dBm) | at least 0.75 V | 0.775 V | 0.794 V | 0.761 V |
+| gap_flag_held (lowest FLAG over VOUT, 10 us gap, 0 dBm) | at least 0.9 | 0.953 | 0.961 | 0.939 |
+| gap_flag_fall (VOUT where FLAG falls, 30 us cut, -12 dBm) | at least 0.75 V | 0.799 V | 0.775 V | 0.794 V |
+| gap_flag_up (lowest FLAG over VOUT after its first rise, 10 / 30 us cut, -12 dBm) | at least 0.9 | 0.995 / 0.995 | 0.994 / 0.996 | 0.991 / 0.987 |
+| dip_flag_decided (longest FLAG between 0.1 and 0.9 of VOUT, dips either side of the falling threshold) | at most 0.1 us | 0.05 us | 0.08 us | 0.04 us |
 | tune_predicted (predicted less searched TUNE code) | 0 | 0 | 0 | 0 |
 | trim_default_code (open TRIM pins) | 4 | 4 | 4 | 4 |
-| trim_default_shift (rise, open pins less code 100 tied) | within 5 mV | 0.00 mV | 0.00 mV | 0.00 mV |
+| trim_default_shift (rise, open pins less code 100 tied) | within 5 mV | 0.00 mV | -0.05 mV | 0.00 mV |
 
-At -15 dBm (tt) the inner drift is 3.04 mV. The verdict is `SIGNOFF PASS`: every locked row
+After a brown-out FLAG rises again only once the bias has restarted and VREF has settled: after a 10 or 30 us cut at -12 dBm the output is at 1.26 to 1.57 V when it does, 8.4 to 31.3 us after the carrier's return (the datasheet gives each corner). At -15 dBm (tt) the inner drift is 2.95 mV. The verdict is `SIGNOFF PASS`: every locked row
 and the project's own rows hold at every corner, and the one stretch row that is missed
 (efficiency) is printed and gates nothing. `signoff/pending` lists what is not met outside
 the rows or not built yet (the third pump stage, the comparator's current and topology
-against the plan and the specification's description, the divider's tracking, the area
-and others), each with its reason. The crossings of process and temperature, the mismatch
+against the plan and the specification's description, the divider's tracking, the bias's
+re-arm and return after a brown-out, the area and others), each with its reason. The crossings of process and temperature, the mismatch
 runs and the field gaps outside CI are in `doc/crossings.rst`. The planted circuit faults
 are caught: a limiter stack device wired with its gate on VOUT fails limiter_onset at
 every corner, and, in the drawn core, the auxiliary capacitors moved onto the gate buses
@@ -161,7 +164,9 @@ power-good thresholds against temperature (`make pgtemp`).
 
 `make budget` (`benches/power_budget.sp`, tt, -12 dBm into 100 kOhm, extracted core) splits
 the available power of the 50 Ohm source. The resistors' shares use their drawn values;
-the pump's and the detector's share is what remains of the power into the IP.
+the pump's and the detector's share is what remains of the power into the IP. The table
+is from the circuit before the detector's rebuild and was not rerun; the rebuilt detector
+draws about 50 nA less at 1.0 V (quiescent 0.342 against 0.395 uA), under 0.1 uW here.
 
 | Where | uW | Share of available |
 | --- | --- | --- |
@@ -198,8 +203,8 @@ which lists each row and part that is not met or not built yet.
 make layout     # draws build/gds/lp_rectifier.gds and doc/lp_rectifier_layout.png
 make harvest    # the whole circuit at tt, -12 dBm into 100 kOhm
 make test       # pytest, the layout, then signoff run on every configuration in signoff/
-make crossings  # block benches and starts from 0 V at the crossing corners, outside CI
-make gaps       # field gaps: the flag's return at -12 dBm, 0 dBm gaps at the crossings
+make crossings  # block benches, detector events and starts from 0 V at the crossings, outside CI
+make gaps       # brown-outs of 5 to 15 us at -12 dBm and an 8 us cut at 0 dBm, 0 dBm gaps at the crossings
 make mismatch   # 30 samples of the trimmed detector at each locked corner
 make budget     # where the power goes at tt
 make sweep      # -15 to 0 dBm: the model at every corner, the transistors at tt
@@ -209,15 +214,21 @@ make pgtemp     # power-good thresholds at 0, 27 and 70 C
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
-A clean-clone `.ci/run` with an empty HOME took 21 min 51 s on this 8-core machine with
-nothing else running; the two configurations side by side held the load average at 8 to 11
-(`uptime` sampled twice during the run). `signoff/limitpump.toml` took about 21.5 minutes, its
-benches 1,281 s, most of it in the whole-circuit runs (harvest, field_gap, cold_start,
-power_step) and the model's benches (model_fit runs the whole circuit again at each corner,
-model_spread 30 samples of its block runs); `signoff/lp_rectifier.toml` ran beside it (DRC,
-LVS, extraction, the core's bench 266 s and its two faults 291 s). The TUNE code from one
-small-signal run in place of a search, a 10 us precharge pass and shorter starts from 0 V
-make room for the six field-gap runs.
+A clean-clone `.ci/run` with an empty HOME took {WALL} on this 8-core machine and
+{CPU} CPU-minutes (user and system time of the whole run, `/usr/bin/time`), against the aims
+of 30 minutes on an idle machine and 200 CPU-minutes; both stand in `signoff/pending`
+(`ci-time`). The machine was not idle: a design run outside the tree held one or two cores
+throughout, and from the 32nd minute our own crossing runs (at nice 10) shared it, so the
+load average read 10 to 20. The earlier state of the tree took 21 min 51 s and 177 CPU-minutes
+on an idle machine. The CPU goes mostly into the whole-circuit runs (harvest, field_gap,
+cold_start, power_step; 12 field-gap runs now, three more than before, for the 10 us
+brown-out of `gap_flag_rise`) and the model's benches (model_fit runs the whole circuit again
+at each corner, model_spread 30 samples of its block runs); `signoff/lp_rectifier.toml` runs
+beside it (DRC, LVS, extraction, the core's bench and its two faults). The rebuilt
+detector's comparator has 55 kit devices against 29 before; what that adds to the whole-circuit
+runs was not measured apart.
+The field-gap runs at -12 dBm settle 15 us before the cut, against 30 us at 0 dBm, and look
+35 us past the return, since FLAG returns up to 31 us after a 10 us cut at ss_cold.
 
 Of the records outside CI, each 250 us run of `make long`
 took about 12 minutes on one core of a shared machine. `make sweep loads` took about 21 minutes:
