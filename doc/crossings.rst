@@ -398,64 +398,37 @@ The rectifier, the tank and the store have no bench shorter than the whole circu
 whole circuit runs at the crossings too, with the extracted core and each crossing's own
 predicted TUNE and searched TRIM codes.
 
-Start from 0 V into 100 kOhm, ``signoff sim crossings/limitpump.toml cold_start --corner C``
-(``make crossings``): the time until the output first reaches 1.0 V at -12 dBm (cold_start,
-at most 100 us), and at -15 dBm the time until FLAG first rises through half of the output
-and the output then (cold_start_low_power, at most 100 us; cold_start_flag, at least
-0.80 V). With the output at 0.1 V, FLAG stood under half of it in every run, so no
-crossing flags early.
+Start from 0 V at -15 dBm into 100 kOhm with the rebuilt detector, ``signoff sim
+crossings/limitpump.toml cold_start --corner C --at pin_dbm=-15``: the time until FLAG
+first rises through half of the output (cold_start_low_power, at most 100 us) and the
+output then (cold_start_flag, at least 0.80 V). The locked corners are from ``signoff
+run`` (29.8, 38.7 and 30.0 us at 1.019, 0.988 and 1.083 V). The -12 dBm starts were not
+rerun at the crossings after the rebuild; before it they reached 1.0 V after 5.5 to
+12.8 us.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 1.0 V at -12 dBm (us)
      - FLAG at -15 dBm (us)
-     - Output at FLAG, -15 dBm (V)
-     - Output at FLAG, -12 dBm (V)
+     - Output at FLAG (V)
    * - ss_cold_low
-     - 5.49
-     - 25.8
-     - 0.940
-     - 1.492
+     - 25.7
+     - 0.938
+   * - ss_hot_low
+     - 23.0
+     - 1.034
    * - ff_hot_high
-     - 12.83
-     - 44.9
-     - 1.100
-     - 1.244
+     - 47.1
+     - 1.109
+   * - ff_cold_high
+     - 44.0
+     - 1.053
    * - tt_low
-     - 6.23
-     - 23.1
-     - 0.997
-     - 1.420
-   * - tt_high
-     - 8.70
-     - 36.2
-     - 1.052
-     - 1.429
-   * - sf_cold
-     - 8.33
-     - 28.5
-     - 0.910
-     - 1.321
-   * - sf_hot
-     - 10.61
-     - 26.3
-     - 0.963
-     - 1.195
-   * - fs_cold
-     - 6.26
-     - 37.6
-     - 1.024
-     - 1.544
-   * - fs_hot
-     - 7.56
-     - 42.8
-     - 1.104
-     - 1.394
+     - 23.8
+     - 1.005
 
-At -15 dBm the output of ss_cold_low and sf_cold settles under 1.0 V (0.970 and 0.910 V at
-the end of the run); no row asks 1.0 V there.
+Not finished in this round, so not given: tt_high, sf_cold, sf_hot, fs_cold, fs_hot.
 
 Field gaps at 0 dBm into 1 MOhm, ``signoff sim crossings/limitpump.toml field_gap --corner
 C --at pin_dbm=0 --at rload=1e6 --at gap_us=10,30`` (``make gaps``): the highest output
@@ -463,6 +436,9 @@ after the return (gap_limited, at most 1.8 V), the largest voltage across any de
 the cut to 20 us after the return (gap_stress, at most 1.98 V), the lowest FLAG over
 output through the 10 us gap (at least 0.9), and the output where FLAG falls when the
 30 us gap takes the output under the falling threshold.
+
+This table is from the circuit before the detector's rebuild and was not rerun; its crest
+and stress columns do not depend on the detector, its flag columns do.
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +492,8 @@ output through the 10 us gap (at least 0.9), and the output where FLAG falls whe
 ss_cold_low reads the highest crest and stress of all the corners and crossings.
 
 The harvest at two more points, ``signoff sim crossings/limitpump.toml harvest``, extracted
-core:
+core, from the circuit before the detector's rebuild (not rerun, so the TRIM codes are the
+old divider's):
 
 .. list-table::
    :header-rows: 1
