@@ -355,10 +355,11 @@ Start-up and power-good
 
 From 0 V, with the store, pump, tank and detector discharged, the output first reaches
 1.0 V at -12 dBm into 100 kOhm after 7.3 to 8.9 us, 7.30 us at tt (extracted, signoff,
-cold_start). At -15 dBm FLAG first rises through half of VOUT after 28.8 to 38.1 us,
-29.0 us at tt, with VOUT then at 0.984 to 1.074 V; at the eight crossings, 23.1 to 44.9 us
-at 0.91 to 1.10 V (``make crossings``, schematic). FLAG stays low while the output ramps
-from 0.2 to 0.75 V (at most 0.122 of VOUT, schematic, pg_threshold), since the comparator
+cold_start). At -15 dBm FLAG first rises through half of VOUT after 29.8 to 38.7 us,
+29.8 us at tt, with VOUT then at 0.988 to 1.083 V; at the crossings rerun with the rebuilt
+detector, 23.0 to 47.1 us at 0.938 to 1.109 V (``doc/crossings.rst``, extracted core).
+FLAG stays low while the output ramps from 0.2 to 0.75 V (at most 0.115 of VOUT,
+schematic, pg_threshold), since the comparator
 holds it low until its reference has settled. The limiter's gate follows a fast rise of
 VOUT through a band-pass from VOUT, and a swing clamp on a gate of its own bounds the tank
 within a carrier cycle whatever VOUT did before, so a step of the input from -12 to 0 dBm
