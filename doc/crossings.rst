@@ -404,7 +404,9 @@ first rises through half of the output (cold_start_low_power, at most 100 us) an
 output then (cold_start_flag, at least 0.80 V). The locked corners are from ``signoff
 run`` (29.8, 38.7 and 30.0 us at 1.019, 0.988 and 1.083 V). The -12 dBm starts were not
 rerun at the crossings after the rebuild; before it they reached 1.0 V after 5.5 to
-12.8 us.
+12.8 us. Every crossing meets both rows; sf_cold raises FLAG at the lowest output,
+0.908 V, and at -15 dBm its output does not reach 1.0 V within the run, as before the
+rebuild; no row asks 1.0 V there.
 
 .. list-table::
    :header-rows: 1
@@ -427,8 +429,21 @@ rerun at the crossings after the rebuild; before it they reached 1.0 V after 5.5
    * - tt_low
      - 23.8
      - 1.005
-
-Not finished in this round, so not given: tt_high, sf_cold, sf_hot, fs_cold, fs_hot.
+   * - tt_high
+     - 37.0
+     - 1.062
+   * - sf_cold
+     - 30.0
+     - 0.908
+   * - sf_hot
+     - 26.8
+     - 0.969
+   * - fs_cold
+     - 39.0
+     - 1.030
+   * - fs_hot
+     - 45.0
+     - 1.113
 
 Field gaps at 0 dBm into 1 MOhm, ``signoff sim crossings/limitpump.toml field_gap --corner
 C --at pin_dbm=0 --at rload=1e6 --at gap_us=10,30`` (``make gaps``): the highest output

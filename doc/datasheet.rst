@@ -357,7 +357,7 @@ From 0 V, with the store, pump, tank and detector discharged, the output first r
 1.0 V at -12 dBm into 100 kOhm after 7.3 to 8.9 us, 7.30 us at tt (extracted, signoff,
 cold_start). At -15 dBm FLAG first rises through half of VOUT after 29.8 to 38.7 us,
 29.8 us at tt, with VOUT then at 0.988 to 1.083 V; at the crossings rerun with the rebuilt
-detector, 23.0 to 47.1 us at 0.938 to 1.109 V (``doc/crossings.rst``, extracted core).
+detector, 23.0 to 47.1 us at 0.908 to 1.113 V (``doc/crossings.rst``, extracted core).
 FLAG stays low while the output ramps from 0.2 to 0.75 V (at most 0.115 of VOUT,
 schematic, pg_threshold), since the comparator
 holds it low until its reference has settled. The limiter's gate follows a fast rise of
