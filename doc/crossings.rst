@@ -264,11 +264,9 @@ tt_high the n-well's charge over-compensating the string; with the comparator ta
 the tap the string alone gave 39 of the 42 mV at ss_cold (divider bench run outside the
 tree).
 
-Mismatch, 30 fixed-seed samples of ``pg_threshold`` with each sample's own code. These
-ran with the rebuilt comparator as committed but on the divider as it stood before its
-re-centring (26 mV steps, so other codes), in a design run outside
-the tree (``signoff sim signoff/limitpump.toml pg_threshold --samples 30``); ``make
-mismatch`` was not rerun on the committed tree, and ff_hot was not run.
+Mismatch, 30 fixed-seed samples of ``pg_threshold`` with each sample's own code (``make
+mismatch``, ``crossings/mismatch.toml``, the committed cells; codes counted with the
+nominal run):
 
 .. list-table::
    :header-rows: 1
@@ -279,18 +277,24 @@ mismatch`` was not rerun on the committed tree, and ff_hot was not run.
      - Worst hysteresis (mV)
      - Worst early flag
    * - tt
-     - 100 x19, 011 x10, 101 x2 (with the nominal)
-     - 0.8634 to 0.8880
-     - 47.7
+     - 100 x20, 011 x9, 101 x2
+     - 0.8599 to 0.8897
+     - 47.9
      - 0.090
    * - ss_cold
-     - 010 x17, 011 x11, 001 x2, 100 x1 (with the nominal)
-     - 0.8610 to 0.8873
-     - 44.3
+     - 011 x16, 010 x14, 100 x1
+     - 0.8594 to 0.8899
+     - 43.8
      - 0.072
+   * - ff_hot
+     - 101 x19, 100 x10, 110 x2
+     - 0.8508 to 0.8988
+     - 32.8 (sample 10; the next lowest is over 40)
+     - 0.124
 
-The worst sample keeps 4.3 mV over 40 mV at ss_cold, against 6.5 mV with the earlier
-comparator. The untrimmed sigma at tt (``pg_untrimmed``, 30 samples, signoff run) is
+Sample 10 at ff_hot misses the 40 mV hysteresis, and stands in ``signoff/pending``
+(``detector-mismatch``); the cause was not run down in this round. Every rise is inside
+the window. The untrimmed sigma at tt (``pg_untrimmed``, 30 samples, signoff run) is
 15.5 mV.
 
 TUNE prediction and TRIM pins
