@@ -15,6 +15,10 @@ let cuncut = 0
 let ttune = 0
 let c_step_pf = 0
 let bestcurrent = -1
+let creading = 0
+let readlevel = 1.2
+let readdown = 1
+let readstart = 21e-6
 
 .include tune_predict.sp
 let predicted = tunecode
@@ -35,11 +39,31 @@ destroy all
 alterparam acv=0
 
 .include tune_search.sp
+let searched = tunecode
+
+* the tester's reading: VOUT held at 1.2 V, 5 mV a side, read 20 us after VOUT is up
+.include tune_read.sp
+let scale = creading/cnominal
+let exact = 7 - (creading - cnominal + 4*cstep)/(scale*cstep)
+let tester = floor(exact + 0.5)
+if tester < 0
+  let tester = 0
+end
+if tester > 7
+  let tester = 7
+end
+let tester_error = abs(tester - searched)
+let c_tester_pf = creading*1e12
+
+let tunecode = searched
 let code_error = abs(predicted - tunecode)
 echo "predicted_code = $&predicted"
 echo "search_code = $&tunecode"
 echo "code_error = $&code_error"
 echo "c_uncut_pf = $&c_uncut_pf"
 echo "c_step_pf = $&c_step_pf"
+echo "tester_code = $&tester"
+echo "tester_error = $&tester_error"
+echo "c_tester_pf = $&c_tester_pf"
 .endc
 .end
