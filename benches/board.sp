@@ -17,26 +17,19 @@ RSP sp lp {25+probe*1e12}
 RSN sn ln {25+probe*1e12}
 LP lp lpr {lhalf}
 LN ln lnr {lhalf}
-RLP lpr ANT_PB {6.2831853*fin*lhalf/qind}
-RLN lnr ANT_NB {6.2831853*fin*lhalf/qind}
-
-* probe at the antenna port: shorts, except the small-signal drive of the TUNE prediction
-.param acv=0
-VAP ANT_PB ANT_P dc 0 ac {acv}
-VAN ANT_NB ANT_N dc 0 ac {acv} 180
+RLP lpr ANT_P {6.2831853*fin*lhalf/qind}
+RLN lnr ANT_N {6.2831853*fin*lhalf/qind}
 
 * wafer-test probe for the TUNE reading
 * With probe=1 the board is lifted off the pads, each pad is driven through 50 Ohm
-* (vprobe a side from tprobe, or 1 V across in .ac) and VOUT follows the tester's pwl:
-* up to vtest over 1 us from tvup, back to 0 V over 1 us from tvdown. With probe=0 the
-* probe is 1 TOhm from each pad and from VOUT.
-.param probe=0 vprobe=5m tprobe=0 vtest=0 tvup=0 tvdown=1
+* (vprobe a side from tprobe, or 1 V across in .ac) and VOUT is held at 0 V. With
+* probe=0 the probe is 1 TOhm from each pad and from VOUT.
+.param probe=0 vprobe=5m tprobe=0
 VTP tp 0 dc 0 ac {probe/2} sin(0 {probe*vprobe} {fin} {tprobe})
 VTN tn 0 dc 0 ac {probe/2} 180 sin(0 {-probe*vprobe} {fin} {tprobe})
 RTP tp ANT_P {50+(1-probe)*1e12}
 RTN tn ANT_N {50+(1-probe)*1e12}
-VTV tv 0 pwl(0 0 {tvup+1n} 0 {tvup+1u} {vtest} {tvdown} {vtest} {tvdown+1u} 0)
-RTV VOUT tv {1+(1-probe)*1e12}
+RTV VOUT 0 {1+(1-probe)*1e12}
 
 XIP ANT_P ANT_N VOUT FLAG TRIM0 TRIM1 TRIM2 0 lp_harvester tune0={tune0} tune1={tune1} tune2={tune2}
 

@@ -1,41 +1,13 @@
-* TUNE code predicted from the uncut die at 27 C, as wafer test sets it
-* A control-section fragment; the deck declares tunecode, cuncut and ttune and includes search.sp.
-* With every link closed, VOUT held at 1.2 V and no carrier, the capacitance across ANT_P
-* and ANT_N at the carrier gives the die's MIM scale m = cuncut/cnominal, and the code is
-* the one whose tank capacitance meets that of a typical die at code 3:
-*   cuncut - m cstep (7 - code) = cnominal - 4 cstep
-* cnominal and cstep are those of the typical die (tune_rule bench, tt).
-let cnominal = 15.510e-12
-let cstep = 0.6095e-12
-alterparam rfmode=0
-alterparam rhold=1
-alterparam vh0=1.2
-alterparam vh1=1.2
-alterparam vh2=1.2
-alterparam tune0=1
-alterparam tune1=1
-alterparam tune2=1
-alterparam acv=1
-reset
-option temp=27
-op
-let ttune = v(tc)
-destroy all
-ac lin 1 13.56meg 13.56meg
-let yport = i(vap)/(v(ant_p)-v(ant_n))
-let cuncut = imag(yport)/(2*pi*13.56e6)
-let scale = cuncut/cnominal
-let exact = 7 - (cuncut - cnominal + 4*cstep)/(scale*cstep)
-let tunecode = floor(exact + 0.5)
-if tunecode < 0
-  let tunecode = 0
-end
-if tunecode > 7
-  let tunecode = 7
-end
+* TUNE code predicted from the unpowered uncut die at 27 C, as wafer test cuts it
+* A control-section fragment; the deck declares tunecode, cuncut and ttune and includes
+* search.sp. Every link closed, the board lifted, VOUT and GND held at 0 V and no
+* carrier: the capacitance C7 across ANT_P and ANT_N at the carrier, 5 mV a side
+* (tune_read.sp), sets the code (tune_cut.sp).
+* Powered with no carrier, each pump stage's cross-coupled pair latches either way and
+* the readings of its states lie up to 2 pF apart, so the die is read unpowered.
+.include tune_read.sp
+.include tune_cut.sp
 echo "trace tune predicted temp $&ttune capacitance $&cuncut exact $&exact"
-destroy all
-alterparam acv=0
 let b0 = tunecode % 2
 let b1 = floor(tunecode/2) % 2
 let b2 = floor(tunecode/4)

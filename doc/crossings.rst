@@ -300,97 +300,101 @@ the window. The untrimmed sigma at tt (``pg_untrimmed``, 30 samples, signoff run
 TUNE prediction and TRIM pins
 -----------------------------
 
-``signoff sim crossings/limitpump.toml tune_rule --corner C`` predicts the TUNE code from the
-uncut die's capacitance across ANT_P and ANT_N at 27 C (the datasheet's rule) and compares
-it with a search of the eight codes for the most current into VOUT held at 1.2 V.
+``signoff sim crossings/limitpump.toml tune_rule --corner C`` reads C7 on the unpowered
+uncut die at 27 C, 5 mV a side (the prediction every whole-circuit bench uses) and 50 mV
+a side, cuts the datasheet's code = round(311.7 pF / C7 - 16.82) from each, and compares
+them with a search of the eight codes for the most current into VOUT held at 1.2 V.
+"Rule" is 311.7 pF / C7 - 16.82 before rounding. Every corner was run in this
+round, the extracted rectifier core with the other blocks as schematic; the corners that
+differ only in temperature read alike, since TUNE is read and searched at 27 C.
 ``trim_float`` leaves the TRIM pins open and reads the code they settle to and the shift of
-the rising threshold against code 100 tied. The locked corners are from ``signoff run``;
-the TUNE columns do not depend on the detector and were not rerun at the older crossings.
+the rising threshold against code 100 tied; its columns are from earlier runs, the locked
+corners' from ``signoff run`` and the crossings' as marked.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - C7 uncut (pF)
-     - Step (pF)
-     - Predicted
+     - C7, 5 mV (pF)
+     - Rule, 5 / 50 mV
+     - Code, 5 / 50 mV
      - Searched
      - Open pins read
      - Shift (mV)
    * - tt
-     - 15.51
-     - 0.610
-     - 3
+     - 15.63
+     - 3.12 / 3.15
+     - 3 / 3
      - 3
      - 100
      - 0.00
    * - ss_cold
-     - 17.55
-     - 0.692
-     - 1
+     - 17.67
+     - 0.82 / 0.83
+     - 1 / 1
      - 1
      - 100
      - -0.05
    * - ff_hot
-     - 13.62
-     - 0.533
-     - 6
+     - 13.72
+     - 5.89 / 5.93
+     - 6 / 6
      - 6
      - 100
      - 0.00
    * - ss_cold_low
-     - 13.65
-     - 0.533
-     - 6
+     - 13.77
+     - 5.82 / 5.84
+     - 6 / 6
      - 6
      - 100
      - 0.03
    * - ss_hot_low
-     - 13.65
-     - 0.533
-     - 6
+     - 13.77
+     - 5.82 / 5.84
+     - 6 / 6
      - 6
      - 100
      - 0.01
    * - ff_hot_high
-     - 17.52
-     - 0.692
-     - 1
+     - 17.63
+     - 0.86 / 0.89
+     - 1 / 1
      - 1
      - 100
      - 0.25
    * - ff_cold_high
-     - 17.52
-     - 0.692
-     - 1
+     - 17.63
+     - 0.86 / 0.89
+     - 1 / 1
      - 1
      - not run
-     - 
+     -
    * - tt_low
-     - 13.63
-     - 0.533
-     - 6
+     - 13.75
+     - 5.86 / 5.89
+     - 6 / 6
      - 6
      - 100 (before the rebuild)
      - 0.00
    * - tt_high
-     - 17.53
-     - 0.692
-     - 1
+     - 17.65
+     - 0.84 / 0.86
+     - 1 / 1
      - 1
      - 100 (before the rebuild)
      - 0.00
    * - sf_cold, sf_hot
-     - 15.47
-     - 0.610
-     - 3
+     - 15.59
+     - 3.18 / 3.21
+     - 3 / 3
      - 3
      - 100 (before the rebuild)
      - 0.00
    * - fs_cold, fs_hot
-     - 15.55
-     - 0.610
-     - 3
+     - 15.67
+     - 3.07 / 3.09
+     - 3 / 3
      - 3
      - 100 (before the rebuild)
      - 0.00, 0.03

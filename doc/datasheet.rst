@@ -78,18 +78,26 @@ laser at wafer test. An uncut die is code 7, and the cells' default is the uncut
 codes are chosen at wafer test, at 27 C, for each die.
 
 TUNE is predicted from one measurement of the uncut die, since a link once cut stays cut
-and the code can't be found by trial. With VOUT held at 1.2 V, no carrier and the links
-closed, wafer test measures the capacitance C7 across ANT_P and ANT_N at 13.56 MHz
-(the imaginary part of the port's admittance over omega), and cuts the links once for
+and the code can't be found by trial. Wafer test reads the die before any test powers it:
+every link closed, the board lifted, VOUT, GND and the TRIM pins held at 0 V and no
+carrier. It drives ANT_P and ANT_N in antiphase at 13.56 MHz through 50 Ohm, 5 to 50 mV
+a side, and from 1 us after the signal starts reads C7, the capacitance across the pads
+(the imaginary part of the port's admittance over omega). It cuts the links once for
 
-   code = round(7 - (C7 - C7typ + 4 s) / (s C7 / C7typ)), clipped to 0 to 7,
+   code = round(311.7 pF / C7 - 16.82), clipped to 0 to 7.
 
-with C7typ = 15.51 pF and s = 0.6095 pF, the uncut capacitance and the step of a typical
-die (tt, ``tune_rule``). The rule is the code whose tank capacitance meets that of a
-typical die at code 3; each step scales with the die's own MIM. At the three corners and
-the ten crossings it gives the code that drives the most current into VOUT held at
-1.2 V at -12 dBm (row tune_predicted, ``doc/crossings.rst``), and every whole-circuit
-bench runs with it.
+The tank needs a fixed capacitance, so the steps that the bank holds go as 1/C7. The two
+constants are the least-worst fit to the searched codes of the nine mixes of process and
+passives, and each of their readings lies at least 0.3 of a code inside its code, about
+0.2 pF of C7. A die powered before the reading reads high and is cut low: with VOUT at
+1.2 V and no carrier each pump stage's cross-coupled pair latches, and at tt the die
+reads 17.72 pF with VOUT applied and 16.96 pF 20 us after VOUT is grounded again (codes 1
+and 2, against 3; ``tune_rule`` runs with those conditions, ``doc/failures.rst``). At the
+three corners and the ten crossings, read at 5 and at 50 mV a side, the rule gives the
+code that drives the most current into VOUT held at 1.2 V at -12 dBm (rows
+tune_predicted and tune_tester, ``doc/crossings.rst``), and every whole-circuit bench
+runs with the 5 mV reading's code. The C7 below are the 5 mV readings (``tune_rule``,
+``signoff sim`` at each corner, extracted rectifier core).
 
 TRIM is the code whose rising threshold lies nearest 0.875 V. A set bit raises the
 threshold by one, two or four steps of 31 mV (tt); a typical die needs no trim, and every
@@ -105,15 +113,15 @@ code 100 when it is left open; a tie overrides it.
      - TUNE code (links left closed)
      - TRIM code (pins at VOUT)
    * - tt
-     - 15.51
+     - 15.63
      - 3 (steps 0 and 1)
      - 100 (TRIM2)
    * - ss, high R and C
-     - 17.55
+     - 17.67
      - 1 (step 0)
      - 010 (TRIM1)
    * - ff, low R and C
-     - 13.61
+     - 13.72
      - 6 (steps 1 and 2)
      - 101 (TRIM2, TRIM0)
 

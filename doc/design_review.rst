@@ -399,11 +399,11 @@ schematic core). Figures after the fix are from ``signoff run signoff/limitpump.
        cuts a link for good. The netlist's default (every link cut) is the opposite of an
        untrimmed die
      - major
-     - The code is predicted from the uncut die's capacitance across ANT_P and ANT_N at
-       13.56 MHz, with VOUT held at 1.2 V, and the links are cut once. The prediction
-       equals the search's code at the three corners and the eight crossings. Every
-       whole-circuit bench uses the predicted code. The uncut die is the cells' default
-     - ``tune_predicted`` (tune_rule); ``cold_start_low_power`` and every harvest row
+     - Cut once from the unpowered uncut die's capacitance across the pads, 5 to 50 mV a
+       side (a powered die latches and reads high); equals the searched code at every
+       corner and crossing; every whole-circuit bench uses it. The cells' default is the
+       uncut die
+     - ``tune_predicted``, ``tune_tester`` (tune_rule); ``cold_start_low_power`` and every harvest row
 
 Review of the detector after the field-event fixes
 --------------------------------------------------

@@ -232,6 +232,24 @@ TUNE picked by trial on links that can only be cut
    predicted from one measurement of the uncut die, the capacitance across ANT_P and ANT_N
    (``benches/tune_predict.sp``), and the links are cut once.
 
+TUNE read at a point that no powered die sits in
+   The first rule read C7 by .ac at the operating point with VOUT held at 1.2 V and no
+   carrier. The hints and the symmetric netlist held each pump stage's cross-coupled pair
+   on its balanced point, 15.51 pF at tt, which is unstable: a die latches either way
+   within 5 us. Read by transient as a tester meets it, 5 mV a side 20 us after VOUT is
+   up, the tt die read 17.72 pF and the rule cut code 0 against the searched 3
+   (tune_rule, extracted core). With code 0 at tt, -12 dBm into 100 kOhm, the harvest
+   run failed its own check (precharge 0.867 V, 14.8 % under the run's final 1.017 V),
+   and a start from 0 V settled at 1.057 V after 300 us with FLAG high (a scratch copy
+   of cold_start), against 1.441 V with code 3. Grounding VOUT did not clear the latch:
+   20 us after 20 us at 1.2 V the die read 16.96 pF. An .ac reading of the unpowered die
+   is no better: with every node at 0 V the sign of each pump device's Vds is numerical
+   noise that picks its source end, and the reading moved from 15.72 to 15.55 pF when
+   two probe sources left the netlist. C7 is now read by transient on the unpowered die,
+   where the signal swings each Vds both ways, the rule code = round(311.7 pF / C7 -
+   16.82) is fitted to those readings at the nine mixes of process and passives, and
+   the datasheet tells wafer test to read before any test powers the die.
+
 Flag pulse on a brown-out return
    Settled at -12 dBm into 100 kOhm and the carrier cut for 10 us, the output fell to
    0.24 V and VREF to 0.28 V. The hold's delay node followed the falling output, so HOLD

@@ -36,17 +36,20 @@ A three-bit TRIM, three pins tied to VOUT or GND, sets the power-good threshold.
 | TRIM0..2 | static in | Power-good threshold trim, tied to VOUT or GND; code 100 is untrimmed, and open pins hold it |
 | GND | ground | Substrate and return |
 
-Wafer test predicts the TUNE code from one measurement of the uncut die (code 7), its
-capacitance C7 across ANT_P and ANT_N at 13.56 MHz with VOUT held at 1.2 V, and cuts the
-links once: code = round(7 - (C7 - 15.51 pF + 4 s) / (s C7 / 15.51 pF)), s = 0.6095 pF
-(`doc/datasheet.rst`). At every corner and crossing the prediction equals the code that
-drives the most current into VOUT held at 1.2 V (`tune_rule`):
+Wafer test predicts the TUNE code from one measurement of the uncut die (code 7), taken
+before any test powers it: VOUT, GND and the TRIM pins held at 0 V, no carrier, 5 to
+50 mV a side at 13.56 MHz through 50 Ohm, read from 1 us after the signal starts. From
+C7, the capacitance across ANT_P and ANT_N, it cuts the links once:
+code = round(311.7 pF / C7 - 16.82), clipped to 0 to 7 (`doc/datasheet.rst`; a die
+powered first latches its pump and reads high). At every corner and crossing, at 5 and
+at 50 mV a side, the code equals the one that drives the most current into VOUT held at
+1.2 V (`tune_rule`, extracted rectifier core; C7 at 5 mV):
 
 | Process and passives | C7 (pF) | TUNE code (links left closed) |
 | --- | --- | --- |
-| ss_cold, ff_hot_high, tt_high (high C) | 17.52 to 17.55 | 1 (step 0) |
-| tt, sf, fs | 15.47 to 15.55 | 3 (steps 0 and 1) |
-| ff_hot, ss_cold_low, tt_low (low C) | 13.61 to 13.65 | 6 (steps 1 and 2) |
+| ss_cold, ff_hot_high, tt_high (high C) | 17.63 to 17.67 | 1 (step 0) |
+| tt, sf, fs | 15.59 to 15.67 | 3 (steps 0 and 1) |
+| ff_hot, ss_cold_low, tt_low (low C) | 13.72 to 13.77 | 6 (steps 1 and 2) |
 
 The code follows the die's MIM more than its transistors, so it is chosen for each die.
 
@@ -96,7 +99,8 @@ The project's own rows, from the same run:
 | gap_flag_fall (VOUT where FLAG falls, 30 us cut, -12 dBm) | at least 0.75 V | 0.799 V | 0.775 V | 0.794 V |
 | gap_flag_up (lowest FLAG over VOUT after its first rise, 10 / 30 us cut, -12 dBm) | at least 0.9 | 0.995 / 0.995 | 0.994 / 0.996 | 0.991 / 0.987 |
 | dip_flag_decided (longest FLAG between 0.1 and 0.9 of VOUT, dips either side of the falling threshold) | at most 0.1 us | 0.05 us | 0.08 us | 0.04 us |
-| tune_predicted (predicted less searched TUNE code) | 0 | 0 | 0 | 0 |
+| tune_predicted (TUNE cut from the 5 mV reading less the searched code) | 0 | 0 | 0 | 0 |
+| tune_tester (the same from the 50 mV reading) | 0 | 0 | 0 | 0 |
 | trim_default_code (open TRIM pins) | 4 | 4 | 4 | 4 |
 | trim_default_shift (rise, open pins less code 100 tied) | within 5 mV | 0.00 mV | -0.05 mV | 0.00 mV |
 
