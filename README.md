@@ -219,13 +219,9 @@ make pgtemp     # power-good thresholds at 0, 27 and 70 C
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
 A clean-clone `.ci/run` with an empty HOME passed (SIGNOFF PASS on both configurations) in
-58 min 54 s on this 8-core machine and 310 CPU-minutes (user and system time of the whole run, `/usr/bin/time`), against the aims
-of 30 minutes on an idle machine and 200 CPU-minutes; both stand in `signoff/pending`
-(`ci-time`). The machine was not idle: a design run outside the tree held one or two cores
-throughout, and from the 32nd minute our own crossing runs (at nice 10, then five starts from 0 V at
-normal priority from the 43rd) shared it, so the load average read 10 to 39. How much of
-the 310 CPU-minutes the sharing added was not measured. The earlier state of the tree took 21 min 51 s and 177 CPU-minutes
-on an idle machine. The CPU goes mostly into the whole-circuit runs (harvest, field_gap,
+19 min 9 s on this 8-core machine with nothing else running, and 147 CPU-minutes (user and
+system time of the whole run, `/usr/bin/time`), within the aims of 30 minutes on an idle
+machine and 200 CPU-minutes. The CPU goes mostly into the whole-circuit runs (harvest, field_gap,
 cold_start, power_step; 12 field-gap runs now, three more than before, for the 10 us
 brown-out of `gap_flag_rise`) and the model's benches (model_fit runs the whole circuit again
 at each corner, model_spread 30 samples of its block runs); `signoff/lp_rectifier.toml` runs
