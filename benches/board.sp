@@ -22,11 +22,11 @@ RLN lnr ANT_N {6.2831853*fin*lhalf/qind}
 
 * wafer-test probe for the TUNE reading
 * With probe=1 the board is lifted off the pads, each pad is driven through 50 Ohm
-* (vprobe a side from tprobe, or 1 V across in .ac) and VOUT is held at 0 V. With
-* probe=0 the probe is 1 TOhm from each pad and from VOUT.
+* (vprobe a side from tprobe) and VOUT is held at 0 V. With probe=0 the probe is 1 TOhm
+* from each pad and from VOUT.
 .param probe=0 vprobe=5m tprobe=0
-VTP tp 0 dc 0 ac {probe/2} sin(0 {probe*vprobe} {fin} {tprobe})
-VTN tn 0 dc 0 ac {probe/2} 180 sin(0 {-probe*vprobe} {fin} {tprobe})
+VTP tp 0 dc 0 sin(0 {probe*vprobe} {fin} {tprobe})
+VTN tn 0 dc 0 sin(0 {-probe*vprobe} {fin} {tprobe})
 RTP tp ANT_P {50+(1-probe)*1e12}
 RTN tn ANT_N {50+(1-probe)*1e12}
 RTV VOUT 0 {1+(1-probe)*1e12}

@@ -18,6 +18,7 @@ alterparam tune2=1
 reset
 option temp=27
 save v(ANT_P) v(ANT_N) i(VTP) v(tc)
+* window: 2 us plus 27 periods
 tran 0.5n 3.99115u 0 0.5n
 meas tran tread avg v(tc) from=2u to=3.99115u
 let ttune = tread
